@@ -1,0 +1,69 @@
+DAWVA ac bench
+
+* Gain at 1 MHz for the code in gain_code, -3 dB bandwidth, and the
+* on-resistance of the closed gain switch from a separate load at 0.55 V.
+.param gain_code=3
+.include circuits/dawva_core.sp
+.include benches/parts.sp
+
+* Supplies and references
+vdd vdd 0 {vdd}
+vref vref 0 {vdd}
+vocm vocm 0 0.55
+xiref iref vref bench_iref
+
+* Input at 0.65 V common mode through 200 ohm
+vcm cm 0 0.65
+vip sp cm dc 0 ac 0.5
+vin sn cm dc 0 ac -0.5
+rsp sp inp 200
+rsn sn inn 200
+
+* Control pins through 50 ohm
+xpins enb rst s0 s1 s2 0 bench_static_pins code={gain_code} supply={vdd}
+
+* Macro and ADC load
+xdut inp inn outp outn vocm iref enb rst s0 s1 s2 vdd 0
++ cgp cgp cgn cgn cga cga cgb cgb vdsref vdsref vbt vbt dawva_core
+xadc outp outn 0 bench_adc_load
+
+* Switch probe and a readable copy of gain_code
+vcode code 0 {gain_code}
+iprobe probep proben dc 100u
+xprobe probep proben vocm s0 s1 s2 0 dawva_load
+
+.control
+save code outp outn inp inn xprobe.ap xprobe.an xprobe.bp xprobe.bn xprobe.cp xprobe.cn
+op
+let code = v(code)
+let nominal_db = 4 * code
+set nominal = "$&nominal_db"
+
+* Measure the closed switch
+if code = 0
+  let ron = (v(xprobe.an) - v(xprobe.ap)) / 100e-6
+end
+if code = 1
+  let ron = (v(xprobe.bn) - v(xprobe.bp)) / 100e-6
+end
+if code = 2
+  let ron = (v(xprobe.cn) - v(xprobe.cp)) / 100e-6
+end
+if code < 3
+  echo "ron_ohm = $&ron"
+end
+
+* Sweep the gain
+ac dec 40 10k 1g
+let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+meas ac gain_1m find gain at=1meg
+meas ac gain_10k find gain at=10k
+let droop = gain - gain_10k + 3
+meas ac bw when droop=0 fall=1
+let error = gain_1m - $nominal
+let bw_mhz = bw / 1e6
+echo "gain_db = $&gain_1m"
+echo "gain_error_db = $&error"
+echo "bw_mhz = $&bw_mhz"
+.endc
+.end

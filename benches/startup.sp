@@ -1,0 +1,88 @@
+DAWVA startup bench
+
+* Five starts, each settling to 1% of its final 12 dB output for 20 mV in:
+* 1. VDD ramps from 0 in 2 us with PD high, and PD falls at 3 us.
+* 2, 3. The replica integrator node starts at VSS or at VDD.
+* 4, 5. Both outputs, the CMFB's integrating node, start at VSS or at VDD.
+* Starts 2 to 5 use the core enabled from t = 0, with .ic holding the node
+* only while the operating point is solved.
+.param gain_code=3
+.include build/ctrl/dawva_ctrl.sp
+.include circuits/dawva_core.sp
+.include circuits/dawva.sp
+.include benches/parts.sp
+
+* Supplies and references
+vdd vdd 0 {vdd}
+vramp vdd_ramp 0 pwl(0 0 2u {vdd})
+vref vref 0 {vdd}
+vocm vocm 0 0.55
+xiref1 iref1 vref bench_iref
+xiref2 iref2 vref bench_iref
+xiref3 iref3 vref bench_iref
+xiref4 iref4 vref bench_iref
+xiref5 iref5 vref bench_iref
+
+* 20 mV differential at 0.65 V common mode through 200 ohm
+vip sp 0 0.66
+vin sn 0 0.64
+rsp1 sp inp1 200
+rsn1 sn inn1 200
+rsp2 sp inp2 200
+rsn2 sn inn2 200
+rsp3 sp inp3 200
+rsn3 sn inn3 200
+rsp4 sp inp4 200
+rsn4 sn inn4 200
+rsp5 sp inp5 200
+rsn5 sn inn5 200
+
+* Supply ramp with the sequencer, PD following VDD until 3 us
+xclock1 clk1 0 bench_clock supply={vdd} start=2u
+vpd pd_drive 0 pwl(0 0 2u {vdd} 3u {vdd} 3.001u 0)
+vgain gain_drive 0 {vdd}
+rpd pd_drive pd1 50
+rg0 gain_drive g01 50
+rg1 gain_drive g11 50
+xdut1 inp1 inn1 outp1 outn1 g11 g01 pd1 clk1 ready1 iref1 vocm vdd_ramp 0 dawva
+xadc1 outp1 outn1 0 bench_adc_load
+
+* Enabled cores for the rail starts
+xpins2 enb2 rst2 s02 s12 s22 0 bench_static_pins code={gain_code} supply={vdd}
+xpins3 enb3 rst3 s03 s13 s23 0 bench_static_pins code={gain_code} supply={vdd}
+xpins4 enb4 rst4 s04 s14 s24 0 bench_static_pins code={gain_code} supply={vdd}
+xpins5 enb5 rst5 s05 s15 s25 0 bench_static_pins code={gain_code} supply={vdd}
+xdut2 inp2 inn2 outp2 outn2 vocm iref2 enb2 rst2 s02 s12 s22 vdd 0
++ cgp2 cgp2 cgn2 cgn2 cga2 cga2 cgb2 cgb2 vdsref2 vdsref2 vbt2 vbt2 dawva_core
+xdut3 inp3 inn3 outp3 outn3 vocm iref3 enb3 rst3 s03 s13 s23 vdd 0
++ cgp3 cgp3 cgn3 cgn3 cga3 cga3 cgb3 cgb3 vdsref3 vdsref3 vbt3 vbt3 dawva_core
+xdut4 inp4 inn4 outp4 outn4 vocm iref4 enb4 rst4 s04 s14 s24 vdd 0
++ cgp4 cgp4 cgn4 cgn4 cga4 cga4 cgb4 cgb4 vdsref4 vdsref4 vbt4 vbt4 dawva_core
+xdut5 inp5 inn5 outp5 outn5 vocm iref5 enb5 rst5 s05 s15 s25 vdd 0
++ cgp5 cgp5 cgn5 cgn5 cga5 cga5 cgb5 cgb5 vdsref5 vdsref5 vbt5 vbt5 dawva_core
+xadc2 outp2 outn2 0 bench_adc_load
+xadc3 outp3 outn3 0 bench_adc_load
+xadc4 outp4 outn4 0 bench_adc_load
+xadc5 outp5 outn5 0 bench_adc_load
+
+* Rail starts
+.ic v(xdut2.xrep.x)=0 v(xdut3.xrep.x)={vdd}
+.ic v(outp4)=0 v(outn4)=0 v(outp5)={vdd} v(outn5)={vdd}
+
+.control
+save outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5
+tran 2n 9.5u 0 2n
+set wr_singlescale
+set wr_vecnames
+let vout = v(outp1) - v(outn1)
+wrdata startup_supply.txt vout
+let vout = v(outp2) - v(outn2)
+wrdata startup_integrator_low.txt vout
+let vout = v(outp3) - v(outn3)
+wrdata startup_integrator_high.txt vout
+let vout = v(outp4) - v(outn4)
+wrdata startup_outputs_low.txt vout
+let vout = v(outp5) - v(outn5)
+wrdata startup_outputs_high.txt vout
+.endc
+.end

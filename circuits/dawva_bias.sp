@@ -1,0 +1,48 @@
+* DAWVA bias and power-down
+
+* IREF is mirrored by a low-voltage cascode NMOS pair (IREF, VBNC) and a PMOS
+* diode (VBP). Every block takes its currents from these lines, and the aux
+* amplifiers and CMFB get 10 uA each on their own pins.
+.subckt dawva_bias IREF ENB RST OUTP OUTN VDD VDDA VBNC VBP VBPC IBA1 IBA2 IBA3 IBA4 IBC VSS
+
+* Switch the analog supply
+* One header breaks every VDDA branch in power-down, 200 um for 10 mV at 1 mA
+XH VDDA ENB VDD VDD sg13_lv_pmos w=200u l=0.13u ng=20 as=41p ad=38p ps=228u pd=208u
+
+* Take IREF into the low-voltage cascode mirror
+* NMOS unit 4/2 sets 10 uA at about 0.2 V of overdrive, cascode 4/0.5
+* PMOS unit 8/2, long enough that its copies hold 1% across drain voltage
+XNC0 IREF VBNC NR0 VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XN0 NR0 IREF VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Bias the NMOS cascodes
+* Long diode, one overdrive above VBN
+XP1 VBNC VBP VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XNCD VBNC VBNC VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Start the cascode line
+* VBNC and VBP need each other, so a weak always-on PMOS lifts VBNC off zero
+XSU VBNC VSS VDDA VDDA sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Make the PMOS line
+XNC2 VBP VBNC NR2 VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XN2 NR2 IREF VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XP0 VBP VBP VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+
+* Bias the PMOS load cascodes
+* Sized so the load's lower devices keep about 0.17 V and the cascodes 0.2 V at a 0.70 V peak
+XNC3 VBPC VBNC NR3 VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XN3 NR3 IREF VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPC VBPC VBPC VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Source 10 uA to each amplifier
+XPA1 IBA1 VBP VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XPA2 IBA2 VBP VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XPA3 IBA3 VBP VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XPA4 IBA4 VBP VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XPCM IBC VBP VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+
+* Reset the outputs
+* Shorts OUTP to OUTN while RST is asserted during wake-up
+XRS OUTP RST OUTN VSS sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+.ends dawva_bias

@@ -1,0 +1,100 @@
+Plan review
+===========
+
+The plan was reviewed before design work began, by reviewers who saw only the
+specification and the plan and worked cases by hand from the kit's figures. A
+second reading of the plan added the last two cases. Each case below held for
+the plan as written. The last column names the row or run in this project that
+shows the fix, or says that none does yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Shown by
+   * - A gain switch at the 0.55 V output common mode has too little gate
+       drive at ss_cold, so code 0 stays open and reads about +3.7 dB.
+     - Serious
+     - Switches of L = 1 um and 200 um width, 68 ohm at ss_cold. Taps sit at
+       R_half less half the typical on-resistance.
+     - ``gain_error`` at codes 0 to 2 on ss_cold, and ``ac.ron_ohm``
+   * - Reset flip-flops clocked at 20 MHz in power-down draw several uA at
+       ff_hot.
+     - Serious
+     - The sequencer stops CLK through an sg13g2_lgcp_1 clock gate while PD is
+       high.
+     - ``powerdown_current``, with CLK running in the bench
+   * - One-unit replica devices and a plain comparison mirror give a 12 dB
+       gain spread near 0.8 dB at 3 sigma.
+     - Serious
+     - Replica devices of two units each. The comparison mirror and the
+       I_REF copies are not yet sized for the mismatch budget.
+     - ``gain_error_mismatch``, which is not met yet and is listed as pending
+   * - A CMFB that drives the whole load crosses over in the GHz range, and
+       one weak enough to be stable cannot absorb the spread of the branch
+       current over corners.
+     - Serious
+     - The tracking loads carry 8 (I_A + I_REF) and the CMFB's trim sinks take
+       4 I_REF at balance, so the loads follow the branch current exactly and
+       the CMFB corrects only mismatch. The output common-mode node is the
+       dominant pole of the CMFB loop and VBT the second.
+     - ``pm_cmfb`` at every code and corner, ``startup`` from either rail
+   * - PMOS loads sized at ss_cold enter triode at ff, 70 C and 1.08 V on a
+       0.70 V output peak.
+     - Serious
+     - Loads and cascodes of 320 um at L = 0.5 um, biased for about 0.17 V
+       and 0.2 V.
+     - ``thd``, and the crossing run at ff, 70 C, 1.08 V (not run yet)
+   * - Replica auxiliary amplifiers copied from the main ones would cross
+       over near the replica drain pole.
+     - Serious
+     - A separate, slower replica amplifier, limited to 40 MHz at ss_cold.
+     - ``pm_aux``, which prints all four auxiliary loops
+   * - Gain codes synchronised bit by bit can show a wrong code for one cycle.
+     - Minor
+     - A new code is taken only after two agreeing samples of both bits.
+     - The sequencer's Icarus bench
+   * - A current source held off by its gate still leaks at ff_hot, and decap
+       fill adds leakage.
+     - Minor
+     - One header switch breaks the analog supply in power-down. The flow
+       places no decap cells.
+     - ``powerdown_current``
+   * - Short replica devices near pinch-off at ss_cold put the main gm
+       above the replica's.
+     - Minor
+     - Units of L = 3.2 um.
+     - ``gain_error`` on ss_cold
+   * - The gain budget's arithmetic was off and left out the current lost
+       into the triode device's own conductance.
+     - Minor
+     - The budget was redone with an auxiliary loop gain of 100 at 1 MHz.
+     - ``gain_error``, and ``loop_aux`` prints the loop gain at 1 MHz
+   * - The noise budget claimed 20 nV/rtHz where about 30 is expected.
+     - Minor
+     - The budget says about 30 nV/rtHz, and the stretch row is printed.
+     - ``noise_stretch``
+   * - At 0 dB full scale the input device keeps little overdrive against its
+       drain voltage at ss_cold.
+     - Minor
+     - Full scale is defined at the output, and 3.2 um units keep the margin.
+     - No own row yet
+   * - The bandwidth row would be judged on the schematic, because the plan
+       had no configuration of kind analog and no extracted netlist of the
+       drawn core in the ac bench.
+     - Serious
+     - Not fixed yet. The drawn core and its configuration of kind analog
+       are listed as pending, and until then the row is judged on the
+       schematic with estimated wire loads.
+     - ``bandwidth`` on the schematic only
+   * - The ADC load may be two 4 pF capacitors to a common-mode node, which
+       raises the common-mode load per output about fourfold.
+     - Serious
+     - The CMFB is compensated by the output node itself, so more
+       common-mode load lowers its crossover and adds margin. The loop and
+       wake-up benches run both forms of the load and each prints its own
+       figure.
+     - ``pm_cmfb`` and ``wakeup``, both load forms

@@ -1,0 +1,78 @@
+#!/usr/bin/env bash
+# Icarus benches of dawva_ctrl
+#
+# Usage from the repository root:  scripts/run_logic.sh [NETLIST]
+# Without NETLIST the benches run on rtl/dawva_ctrl.sv. Give
+# build/ctrl/dawva_ctrl.v to run them on the synthesised netlist instead.
+# The last three lines are the figures checks, failures and unknown_outputs.
+
+set -euo pipefail
+
+design=${1:-rtl/dawva_ctrl.sv}
+work=build/logic
+time_limit=300
+
+fail() {
+    echo "run_logic: $*" >&2
+    exit 1
+}
+
+# Check the tools and inputs
+for tool in iverilog vvp timeout; do
+    command -v "$tool" >/dev/null || fail "missing tool $tool"
+done
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
+models=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+for file in "$design" "$models/sg13g2_stdcell.v" "$models/sg13g2_udp.v" \
+    tests/logic/dawva_ctrl_tb.sv tests/logic/dawva_ctrl_reset_tb.sv; do
+    [ -f "$file" ] || fail "missing $file (run from the repository root)"
+done
+mkdir -p "$work"
+echo "run_logic: design $design"
+
+# Compile and run one bench, leaving its log in the work folder
+run_bench() {
+    local bench=$1
+    local log=$work/$bench.log
+    echo "run_logic: compiling $bench"
+    if ! iverilog -g2012 -o "$work/$bench.vvp" "tests/logic/$bench.sv" "$design" \
+        "$models/sg13g2_stdcell.v" "$models/sg13g2_udp.v" >"$work/$bench.compile.log" 2>&1; then
+        cat "$work/$bench.compile.log" >&2
+        fail "compile of $bench failed"
+    fi
+
+    # The kit's models trigger one Icarus notice for each ifnone timing path
+    local notices
+    notices=$(grep -c "sorry: ifnone with an edge-sensitive path" "$work/$bench.compile.log" || true)
+    grep -v "sorry: ifnone with an edge-sensitive path" "$work/$bench.compile.log" || true
+    echo "run_logic: $notices ifnone notices from the kit's cell models (timing paths only)"
+
+    echo "run_logic: running $bench"
+    local status=0
+    timeout "$time_limit" vvp -n "$work/$bench.vvp" 2>&1 | tee "$log" || status=${PIPESTATUS[0]}
+    [ "$status" -eq 0 ] || fail "$bench exited with status $status"
+    grep -q "^RESULT $bench " "$log" || fail "$bench did not finish"
+}
+
+# Read one figure from a bench's result line
+figure() {
+    local bench=$1 name=$2 value
+    value=$(sed -n "s/^RESULT $bench .*\b$name=\([0-9][0-9]*\).*/\1/p" "$work/$bench.log")
+    [ -n "$value" ] || fail "no $name in the result of $bench"
+    echo "$value"
+}
+
+run_bench dawva_ctrl_tb
+run_bench dawva_ctrl_reset_tb
+
+checks=$(figure dawva_ctrl_tb checks)
+failures=$(figure dawva_ctrl_tb failures)
+samples=$(figure dawva_ctrl_reset_tb checks)
+unknown=$(figure dawva_ctrl_reset_tb unknown_outputs)
+[ "$checks" -gt 0 ] || fail "dawva_ctrl_tb ran no checks"
+[ "$samples" -gt 0 ] || fail "dawva_ctrl_reset_tb sampled no outputs"
+echo "run_logic: reset bench sampled the outputs $samples times"
+
+echo "checks = $checks"
+echo "failures = $failures"
+echo "unknown_outputs = $unknown"
