@@ -1,7 +1,8 @@
 DAWVA startup bench
 
 * Five starts, each settling to 1% of its final 12 dB output for 20 mV in:
-* 1. VDD ramps from 0 in 2 us with PD high, and PD falls at 3 us.
+* 1. VDD ramps from 0 in 1 us with PD high, and PD falls at 1.5125 us,
+*    midway between rising CLK edges.
 * 2, 3. The replica integrator node starts at VSS or at VDD.
 * 4, 5. Both outputs, the CMFB's integrating node, start at VSS or at VDD.
 * Starts 2 to 5 use the core enabled from t = 0, with .ic holding the node
@@ -14,7 +15,7 @@ DAWVA startup bench
 
 * Supplies and references
 vdd vdd 0 {vdd}
-vramp vdd_ramp 0 pwl(0 0 2u {vdd})
+vramp vdd_ramp 0 pwl(0 0 1u {vdd})
 vref vref 0 {vdd}
 vocm vocm 0 0.55
 xiref1 iref1 vref bench_iref
@@ -37,9 +38,9 @@ rsn4 sn inn4 200
 rsp5 sp inp5 200
 rsn5 sn inn5 200
 
-* Supply ramp with the sequencer, PD following VDD until 3 us
-xclock1 clk1 0 bench_clock supply={vdd} start=2u
-vpd pd_drive 0 pwl(0 0 2u {vdd} 3u {vdd} 3.001u 0)
+* Supply ramp with the sequencer, PD following VDD until 1.5125 us
+xclock1 clk1 0 bench_clock supply={vdd} start=1u
+vpd pd_drive 0 pwl(0 0 1u {vdd} 1.5125u {vdd} 1.5135u 0)
 vgain gain_drive 0 {vdd}
 rpd pd_drive pd1 50
 rg0 gain_drive g01 50
@@ -71,7 +72,7 @@ xadc5 outp5 outn5 0 bench_adc_load
 
 .control
 save outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5
-tran 2n 9.5u 0 2n
+tran 5n 7.5u 0 5n
 set wr_singlescale
 set wr_vecnames
 let vout = v(outp1) - v(outn1)

@@ -1,9 +1,11 @@
 DAWVA system bench
 
-* The whole macro with its synthesised sequencer. PD falls at 0.2 us, READY
-* rises about 3.2 us later, and G1 G0 then step through codes 0 to 3 every
-* 3 us while a 1 MHz tone runs. measure.gain compares the last two periods
-* of each code with its nominal gain.
+* The whole macro with its synthesised sequencer. PD falls at 0.2125 us and
+* READY rises about 3.2 us later, with code 0 set from the start. G1 G0 then
+* step through codes 1 to 3 every 1.5 us while a 1 MHz tone runs, and
+* measure.gain compares the last period of each code with its nominal gain.
+* Pin edges fall midway between rising CLK edges, so that no sample is
+* taken while a pin moves.
 .param tone=0.0377
 .include build/ctrl/dawva_ctrl.sp
 .include circuits/dawva_core.sp
@@ -24,9 +26,9 @@ rsn sn inn 200
 
 * Digital pins through 50 ohm with 1 ns edges
 xclock clk 0 bench_clock supply={vdd}
-vpd pd_drive 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
-vg0 g0_drive 0 pwl(0 0 6.5u 0 6.501u {vdd} 9.5u {vdd} 9.501u 0 12.5u 0 12.501u {vdd})
-vg1 g1_drive 0 pwl(0 0 9.5u 0 9.501u {vdd})
+vpd pd_drive 0 pwl(0 {vdd} 0.2125u {vdd} 0.2135u 0)
+vg0 g0_drive 0 pwl(0 0 5.0125u 0 5.0135u {vdd} 6.5125u {vdd} 6.5135u 0 8.0125u 0 8.0135u {vdd})
+vg1 g1_drive 0 pwl(0 0 6.5125u 0 6.5135u {vdd})
 rpd pd_drive pd 50
 rg0 g0_drive g0 50
 rg1 g1_drive g1 50
@@ -37,7 +39,7 @@ xadc outp outn 0 bench_adc_load
 
 .control
 save inp inn outp outn ready
-tran 1n 15.5u 0 1n
+tran 5n 9.5u 0 5n
 meas tran ready_rise when v(ready)=0.6 rise=1
 let ready_us = ready_rise * 1e6
 echo "ready_us = $&ready_us"

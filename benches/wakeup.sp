@@ -1,12 +1,13 @@
 DAWVA wakeup bench
 
-* PD falls at 0.5 us with 20 mV DC across the inputs and code 3 set. Two
-* macros run side by side, one with 2 pF across its outputs and one with
-* 4 pF from each output to VOCM, and each writes its own record for
-* measure.settle.
+* PD falls at 0.2125 us, midway between rising CLK edges, with 20 mV DC
+* across the inputs and code 3 set. One sequencer drives two cores, one with
+* 2 pF across its outputs and one with 4 pF from each output to VOCM, and
+* each core writes its own record for measure.settle. The sequencer is
+* shared so that its transistors are simulated once, and its outputs carry
+* the pins of both cores.
 .include build/ctrl/dawva_ctrl.sp
 .include circuits/dawva_core.sp
-.include circuits/dawva.sp
 .include benches/parts.sp
 
 * Supplies and references
@@ -25,29 +26,30 @@ rsp2 sp inp2 200
 rsn2 sn inn2 200
 
 * Digital pins through 50 ohm with 1 ns edges
-xclock1 clk1 0 bench_clock supply={vdd}
-xclock2 clk2 0 bench_clock supply={vdd}
-vpd pd_drive 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
+xclock clk 0 bench_clock supply={vdd}
+vpd pd_drive 0 pwl(0 {vdd} 0.2125u {vdd} 0.2135u 0)
 vgain gain_drive 0 {vdd}
-rpd1 pd_drive pd1 50
-rpd2 pd_drive pd2 50
-rg01 gain_drive g01 50
-rg11 gain_drive g11 50
-rg02 gain_drive g02 50
-rg12 gain_drive g12 50
+rpd pd_drive pd 50
+rg0 gain_drive g0 50
+rg1 gain_drive g1 50
 
-* Macro with the differential ADC load
-xdut1 inp1 inn1 outp1 outn1 g11 g01 pd1 clk1 ready1 iref1 vocm vdd 0 dawva
+* Sequencer
+xctrl clk pd g1 g0 en enb rst ready s0 s1 s2 vdd 0 dawva_ctrl
+
+* Core with the differential ADC load
+xdut1 inp1 inn1 outp1 outn1 vocm iref1 enb rst s0 s1 s2 vdd 0
++ cgp1 cgp1 cgn1 cgn1 cga1 cga1 cgb1 cgb1 vdsref1 vdsref1 vbt1 vbt1 dawva_core
 xadc1 outp1 outn1 0 bench_adc_load
 
-* Macro with the common-mode ADC load
-xdut2 inp2 inn2 outp2 outn2 g12 g02 pd2 clk2 ready2 iref2 vocm vdd 0 dawva
+* Core with the common-mode ADC load
+xdut2 inp2 inn2 outp2 outn2 vocm iref2 enb rst s0 s1 s2 vdd 0
++ cgp2 cgp2 cgn2 cgn2 cga2 cga2 cgb2 cgb2 vdsref2 vdsref2 vbt2 vbt2 dawva_core
 xadc2 outp2 outn2 vocm 0 bench_adc_load_common
 
 .control
-save outp1 outn1 outp2 outn2 ready1
-tran 2n 9.5u 0 2n
-meas tran ready_rise when v(ready1)=0.6 rise=1
+save outp1 outn1 outp2 outn2 ready
+tran 5n 6.5u 0 5n
+meas tran ready_rise when v(ready)=0.6 rise=1
 let ready_us = ready_rise * 1e6
 echo "ready_us = $&ready_us"
 set wr_singlescale

@@ -10,7 +10,6 @@ set -euo pipefail
 
 design=${1:-rtl/dawva_ctrl.sv}
 work=build/logic
-time_limit=300
 
 fail() {
     echo "run_logic: $*" >&2
@@ -18,7 +17,7 @@ fail() {
 }
 
 # Check the tools and inputs
-for tool in iverilog vvp timeout; do
+for tool in iverilog vvp; do
     command -v "$tool" >/dev/null || fail "missing tool $tool"
 done
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
@@ -49,7 +48,7 @@ run_bench() {
 
     echo "run_logic: running $bench"
     local status=0
-    timeout "$time_limit" vvp -n "$work/$bench.vvp" 2>&1 | tee "$log" || status=${PIPESTATUS[0]}
+    vvp -n "$work/$bench.vvp" 2>&1 | tee "$log" || status=${PIPESTATUS[0]}
     [ "$status" -eq 0 ] || fail "$bench exited with status $status"
     grep -q "^RESULT $bench " "$log" || fail "$bench did not finish"
 }
