@@ -60,7 +60,11 @@ foreach loop p n a b
   meas ac pm find tphase when tmag=1 fall=1
   meas ac t1m find tdb at=1meg
   let ugf_mhz = ugf / 1e6
-  echo "pm_deg = $&pm"
+
+  * Wrap the margin into -180..180, since cph can start a turn away
+  let pm_wrapped = pm - 360 * floor((pm + 180) / 360)
+  echo "pm_deg = $&pm_wrapped"
+  echo "pm_deg_$loop = $&pm_wrapped"
   echo "ugf_mhz_$loop = $&ugf_mhz"
   echo "loop_gain_1mhz_db_$loop = $&t1m"
 end

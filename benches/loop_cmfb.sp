@@ -64,7 +64,10 @@ foreach load 1 2
   meas ac ugf when tmag=1 fall=1
   meas ac pm find tphase when tmag=1 fall=1
   let ugf_mhz = ugf / 1e6
-  echo "pm_deg = $&pm"
+
+  * Wrap the margin into -180..180, since cph can start a turn away
+  let pm_wrapped = pm - 360 * floor((pm + 180) / 360)
+  echo "pm_deg = $&pm_wrapped"
   echo "ugf_mhz_load$load = $&ugf_mhz"
 end
 .endc

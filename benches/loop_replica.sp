@@ -49,7 +49,10 @@ let tphase = 180 + cph(t) * 180 / pi
 meas ac ugf when tmag=1 fall=1
 meas ac pm find tphase when tmag=1 fall=1
 let ugf_mhz = ugf / 1e6
-echo "pm_deg = $&pm"
+
+* Wrap the margin into -180..180, since cph can start a turn away
+let pm_wrapped = pm - 360 * floor((pm + 180) / 360)
+echo "pm_deg = $&pm_wrapped"
 echo "ugf_mhz = $&ugf_mhz"
 .endc
 .end

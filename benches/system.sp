@@ -39,7 +39,7 @@ xadc outp outn 0 bench_adc_load
 
 .control
 save inp inn outp outn ready
-tran 5n 9.5u 0 5n
+tran 1n 9.5u 0 1n
 meas tran ready_rise when v(ready)=0.6 rise=1
 let ready_us = ready_rise * 1e6
 echo "ready_us = $&ready_us"

@@ -6,8 +6,9 @@
 .subckt dawva_bias IREF ENB RST OUTP OUTN VDD VDDA VBNC VBP VBPC IBA1 IBA2 IBA3 IBA4 IBC VSS
 
 * Switch the analog supply
-* One header breaks every VDDA branch in power-down, 200 um for 10 mV at 1 mA
-XH VDDA ENB VDD VDD sg13_lv_pmos w=200u l=0.13u ng=20 as=41p ad=38p ps=228u pd=208u
+* One header breaks every VDDA branch in power-down
+* L 0.3 since a minimum-length header leaked 0.3 uA at ff_hot, 400 um for about 10 mV at 1 mA
+XH VDDA ENB VDD VDD sg13_lv_pmos w=400u l=0.3u ng=40 as=98p ad=96p ps=440u pd=419u
 
 * Take IREF into the low-voltage cascode mirror
 * NMOS unit 4/2 sets 10 uA at about 0.2 V of overdrive, cascode 4/0.5

@@ -40,6 +40,40 @@ Injected reference current 10% high
    The copy is now cascoded, and the common-mode sense resistors were raised
    to 40 kohm so that they draw no significant share of it.
 
+Auxiliary amplifiers
+--------------------
+
+Folding sinks out of saturation
+   The common-gate devices first shared one gate voltage with a cascoded
+   reference, so the sinks sat at 0.18 V against a saturation voltage of
+   0.24 V. Their output conductance limited the main loop gain to 30 dB at
+   1 MHz. IBIAS now flows through a stack of two diodes. The lower one
+   biases the sinks and the upper one the common-gate devices, which lifts
+   the folding nodes to 0.22 V at tt and 0.28 V at ss_cold.
+
+Main auxiliary loops at 36 degrees
+   The first main amplifier crossed over at 90 MHz with 36 to 41 degrees at
+   tt. Two things caused it. The gm stage's output pole takes the Miller
+   capacitance of the cascode gate away above about 10 MHz, which puts a
+   zero into the loop and flattens its gain. The pair at L = 2 um then added
+   35 degrees of its own lag at 50 MHz. The pair is now 32/1 um at 5 uA, the
+   common-gate devices carry 7.5 uA, and 40 fF at the output holds the
+   crossover near 55 MHz. The main loops now have 69 to 78 degrees at tt.
+
+Main amplifier's mirror starved its common-gate device at ss_cold
+   The 2/0.5 um mirror diode needed almost 0.7 V at ss_cold, which left the
+   common-gate device on its side with 0.1 V and put 1.7 mV of systematic
+   offset on the main drains, against 0.6 mV on the replica drains. The
+   12 dB gain read -0.46 dB at ss_cold. The mirror is now 6/0.5 um, the
+   offsets differ by about 0.3 mV, and the gain reads -0.38 dB. The replica
+   amplifier's mirror was widened the same way, and its compensation grew
+   to 0.15 pF to hold loop B above 60 degrees at ff_hot.
+
+Replica loop B printed 415 degrees
+   The continuous phase of loop B started one turn away, so the bench
+   printed 415 instead of 55 degrees. The loop benches now wrap the margin
+   into -180 to 180 degrees before they print it.
+
 Transconductor and load
 -----------------------
 
@@ -65,3 +99,26 @@ Output common mode 100 mV off after the 85/15 split
    source 8 (I_A + I_REF) and the trim sinks take 4 I_REF at balance, so the
    load current equals the branch current by construction and the CMFB
    corrects only mismatch.
+
+Power-down and control
+----------------------
+
+Power-down current 1.28 uA at ff_hot
+   Two parts drew most of it. The clock-gate cell's own latch toggled with
+   CLK and drew 0.58 uA, and the 200 um header at minimum length leaked
+   about 0.3 uA. CLK is now gated by an AND cell, whose output cannot move
+   while PD is high, and the header is 400 um at L = 0.3 um. The bench now
+   reads 0.46 uA at ff_hot.
+
+System bench stopped at ff_hot
+   The system bench saved its transient at 5 ns steps, which is coarser than
+   the 4.5 ns that the gain measurement accepts at 1 MHz. At 4 ns the ff_hot
+   run then stopped with "timestep too small" at the IREF node, each time on
+   a different CLK edge. The bench now limits the step to 1 ns.
+
+Operating point failed in power-down
+   The wake-up bench at ss_cold and one mismatch sample of the ac bench
+   stopped in their operating point, where the powered-down nodes float. A
+   1 Tohm shunt on every node, set in the sign-off configuration, lets both
+   converge and adds about 1 pA a node.
+

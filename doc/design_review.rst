@@ -24,8 +24,9 @@ shows the fix, or says that none does yet.
    * - Reset flip-flops clocked at 20 MHz in power-down draw several uA at
        ff_hot.
      - Serious
-     - The sequencer stops CLK through an sg13g2_lgcp_1 clock gate while PD is
-       high.
+     - The sequencer stops CLK through an sg13g2_and2_1 gate while PD is
+       high. A latch-based clock-gate cell was tried first, but its latch
+       toggles with CLK and drew 0.58 uA at ff_hot on its own.
      - ``powerdown_current``, with CLK running in the bench
    * - One-unit replica devices and a plain comparison mirror give a 12 dB
        gain spread near 0.8 dB at 3 sigma.

@@ -39,10 +39,15 @@ module dawva_ctrl (
   assign reset_n = ~PD;
 
   // Stop the clock in power-down
-  sg13g2_lgcp_1 clock_gate (
-      .GCLK(gated_clock),
-      .CLK (CLK),
-      .GATE(reset_n)
+  // A plain AND cell gates CLK, because the latch of a clock-gate cell keeps
+  // toggling with CLK and drew 0.6 uA at ff_hot. PD is asynchronous, so its
+  // release can cut a short first pulse. That pulse is harmless, since at
+  // that edge every flip-flop except the first synchroniser stage loads its
+  // own reset value.
+  sg13g2_and2_1 clock_gate (
+      .X(gated_clock),
+      .A(CLK),
+      .B(reset_n)
   );
 
   // Synchronise the release of PD

@@ -48,7 +48,7 @@ opt_clean -purge
 check -assert
 select -assert-none t:\$*
 select -assert-none t:sg13g2_decap* t:sg13g2_fill*
-select -assert-count 1 t:sg13g2_lgcp_1
+select -assert-count 1 c:clock_gate t:sg13g2_and2_1 %i
 tee -o $out_dir/dawva_ctrl_stat.txt stat -liberty $liberty
 
 # Write the netlists
