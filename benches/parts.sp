@@ -17,9 +17,12 @@ XGN OUTN VSS cap_cmim w=8.16u l=8.16u
 .ends bench_adc_load_common
 
 * Reference current, 10 uA with 10 Mohm in parallel, from its own supply
+* The 200 fF of the reference line keeps the pin from being a bare gate, on
+* which ngspice lost its time step at CLK edges.
 .subckt bench_iref IREF VREF
 I1 VREF IREF 10u
 R1 VREF IREF 10meg
+C1 VREF IREF 200f
 .ends bench_iref
 
 * Static control pins through 50 ohm: enabled, out of reset, gain code set
@@ -37,7 +40,9 @@ RS2 S2_DRIVE S2 50
 .ends bench_static_pins
 
 * Digital pins of the whole macro through 50 ohm, 20 MHz clock with 1 ns edges
+* and 20 fF of pin and wire
 .subckt bench_clock CLK VSS supply=1.2 start=0
 VCLK CLK_DRIVE VSS pulse(0 {supply} {start} 1n 1n 24n 50n)
 RCLK CLK_DRIVE CLK 50
+CPIN CLK VSS 20f
 .ends bench_clock

@@ -122,3 +122,11 @@ Operating point failed in power-down
    1 Tohm shunt on every node, set in the sign-off configuration, lets both
    converge and adds about 1 pA a node.
 
+Time step lost at CLK edges
+   With the wider mirrors in the auxiliary amplifiers, the system, wake-up
+   and startup benches stopped with "timestep too small" at CLK edges, on
+   the CLK, IREF and input nodes. The benches drove CLK through 50 ohm into
+   bare gates and fed IREF into a node with almost no capacitance, so each
+   edge left ngspice with a stiff step it could not resolve. The bench parts
+   now put 20 fF of pin and wire on CLK and 200 fF on the reference line, and
+   the three benches run to the end at tt, ss_cold and ff_hot.
