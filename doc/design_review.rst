@@ -77,6 +77,8 @@ shows the fix, or says that none does yet.
    * - The noise budget claimed 20 nV/rtHz where about 30 is expected.
      - Minor
      - The budget says about 30 nV/rtHz, and the stretch row is printed.
+       The first circuit reads far more, because the main auxiliary
+       amplifiers' noise dominates, and stands on the pending list.
      - ``noise_stretch``
    * - At 0 dB full scale the input device keeps little overdrive against its
        drain voltage at ss_cold.
