@@ -1,7 +1,8 @@
 DAWVA ac bench
 
 * Gain at 1 MHz for the code in gain_code, -3 dB bandwidth, and the
-* on-resistance of the closed gain switch from a separate load at 0.55 V.
+* on-resistance of the closed gain switch from a separate load at 0.55 V,
+* and the output common mode at the operating point.
 .param gain_code=3
 .include circuits/dawva_core.sp
 .include benches/parts.sp
@@ -38,6 +39,10 @@ op
 let code = v(code)
 let nominal_db = 4 * code
 set nominal = "$&nominal_db"
+
+* Print the output common mode
+let output_common_mode = (v(outp) + v(outn)) / 2
+echo "output_common_mode_v = $&output_common_mode"
 
 * Measure the closed switch
 if code = 0

@@ -4,7 +4,8 @@ DAWVA loop_cmfb bench
 * (VBT_LOOP). The output common-mode node is the dominant pole and VBT the
 * second, so a larger common-mode load slows the loop and adds margin.
 * Two macros run side by side, one with 2 pF across its outputs and one
-* with 4 pF from each output to VOCM, and each prints its pm_deg.
+* with 4 pF from each output to VOCM, and each prints its pm_deg and its
+* loop gain at 1 kHz.
 
 .param gain_code=3
 .include circuits/dawva_core.sp
@@ -63,12 +64,15 @@ foreach load 1 2
   let tphase = 180 + cph(t) * 180 / pi
   meas ac ugf when tmag=1 fall=1
   meas ac pm find tphase when tmag=1 fall=1
+  meas ac t1k find tmag at=1k
   let ugf_mhz = ugf / 1e6
+  let t1k_db = 20 * log10(t1k)
 
   * Wrap the margin into -180..180, since cph can start a turn away
   let pm_wrapped = pm - 360 * floor((pm + 180) / 360)
   echo "pm_deg = $&pm_wrapped"
   echo "ugf_mhz_load$load = $&ugf_mhz"
+  echo "loop_gain_1khz_db_load$load = $&t1k_db"
 end
 .endc
 .end

@@ -41,6 +41,6 @@ XMD D D VDD VDD sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 XMO OUT D VDD VDD sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
 * Compensation, 40 fF at the output
-* The gm stage's output pole puts a zero near 10 MHz into the loop, so the crossover needs this cap to stay near 55 MHz
+* The gm stage's output pole puts a zero near 10 MHz into the loop, so the crossover needs this cap to stay near 50 MHz
 XCC OUT VSS cap_cmim w=5.1u l=5.1u
 .ends dawva_aux

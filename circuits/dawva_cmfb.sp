@@ -20,7 +20,7 @@ XD1 D1 M S1 VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 XD2 D2 VOCM S2 VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 
 * Degeneration
-* 20 kohm keeps the loop near 40 MHz on 0.5 pF of common-mode load per side
+* 20 kohm sets the crossover between 7 and 11 MHz with the differential ADC load
 XRD S1 S2 VSS rppd w=0.5u l=38.65u
 
 * Diode loads

@@ -48,7 +48,7 @@ XPX PX VBL VDDA VDDA sg13_lv_pmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81.4u pd
 XQX X VBPC PX VDDA sg13_lv_pmos w=40u l=0.5u ng=2 as=13.6p ad=7.6p ps=81.4u pd=40.8u
 
 * Integrate on Cint
-* 7.4 pF against about 125 uS of loop transconductance, near 2.5 MHz
+* 7.4 pF puts the replica loop's crossover between 1 and 1.4 MHz
 XCI X VSS cap_cmim w=70u l=70u
 
 * Level shift to VDSREF

@@ -58,7 +58,8 @@ Main auxiliary loops at 36 degrees
    zero into the loop and flattens its gain. The pair at L = 2 um then added
    35 degrees of its own lag at 50 MHz. The pair is now 32/1 um at 5 uA, the
    common-gate devices carry 7.5 uA, and 40 fF at the output holds the
-   crossover near 55 MHz. The main loops now have 69 to 78 degrees at tt.
+   crossover between 43 and 56 MHz. The main loops now have 69 to 78
+   degrees at tt.
 
 Main amplifier's mirror starved its common-gate device at ss_cold
    The 2/0.5 um mirror diode needed almost 0.7 V at ss_cold, which left the
@@ -97,8 +98,9 @@ Output common mode 100 mV off after the 85/15 split
    with the whole spread of I_track against the branch current, and the
    output common mode moved by about 100 mV across corners. The loads now
    source 8 (I_A + I_REF) and the trim sinks take 4 I_REF at balance, so the
-   load current equals the branch current by construction and the CMFB
-   corrects only mismatch.
+   load current follows the branch current by design and the CMFB corrects
+   only what remains. What remains still moves the output common mode by up
+   to 50 mV at ss_cold, and stands on the pending list.
 
 Power-down and control
 ----------------------

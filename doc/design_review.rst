@@ -39,9 +39,11 @@ shows the fix, or says that none does yet.
        current over corners.
      - Serious
      - The tracking loads carry 8 (I_A + I_REF) and the CMFB's trim sinks take
-       4 I_REF at balance, so the loads follow the branch current exactly and
-       the CMFB corrects only mismatch. The output common-mode node is the
-       dominant pole of the CMFB loop and VBT the second.
+       4 I_REF at balance, so the loads follow the branch current by design
+       and the CMFB corrects only what remains. The output common mode is
+       still up to 50 mV off at ss_cold and stands on the pending list. The
+       output common-mode node is the dominant pole of the CMFB loop and VBT
+       the second.
      - ``pm_cmfb`` at every code and corner, ``startup`` from either rail
    * - PMOS loads sized at ss_cold enter triode at ff, 70 C and 1.08 V on a
        0.70 V output peak.
@@ -52,7 +54,8 @@ shows the fix, or says that none does yet.
    * - Replica auxiliary amplifiers copied from the main ones would cross
        over near the replica drain pole.
      - Serious
-     - A separate, slower replica amplifier, limited to 40 MHz at ss_cold.
+     - A separate, slower replica amplifier, whose loops cross over at 15
+       to 18 MHz at ss_cold.
      - ``pm_aux``, which prints all four auxiliary loops
    * - Gain codes synchronised bit by bit can show a wrong code for one cycle.
      - Minor

@@ -40,10 +40,11 @@ module dawva_ctrl (
 
   // Stop the clock in power-down
   // A plain AND cell gates CLK, because the latch of a clock-gate cell keeps
-  // toggling with CLK and drew 0.6 uA at ff_hot. PD is asynchronous, so its
+  // toggling with CLK and drew 0.58 uA at ff_hot. PD is asynchronous, so its
   // release can cut a short first pulse. That pulse is harmless, since at
-  // that edge every flip-flop except the first synchroniser stage loads its
-  // own reset value.
+  // that edge every flip-flop loads its own reset value except the first
+  // stages of the PD and gain-code synchronisers, which are built to take an
+  // unsafe clock.
   sg13g2_and2_1 clock_gate (
       .X(gated_clock),
       .A(CLK),

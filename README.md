@@ -10,9 +10,9 @@ The gain comes from an open-loop transconductor whose input devices run in
 triode. An auxiliary amplifier on each side holds the input devices' drain
 voltage at VDSREF through a regulated cascode. A replica loop moves VDSREF
 until two replica devices, whose gates differ by IREF times Rref, draw
-currents that differ by exactly IREF. Each input device then has a
-transconductance of 8/Rref, and the gain is a ratio of rppd resistors that
-needs no trim.
+currents that differ by IREF. Each input device then has a
+transconductance of 8/Rref, and the gain is set by a ratio of rppd
+resistors.
 
 ## Block diagram
 
@@ -85,14 +85,17 @@ specification sets one.
 | startup | at most 5 us | 3.00 us | ss_cold | startup |
 | powerdown_current | at most 1 uA | 0.46 uA | ff_hot | powerdown |
 | active_power | at most 1.4 mW | 1.18 mW | tt | thd |
-| noise_stretch | at most 20 nV/rtHz | 198 nV/rtHz, missed | tt | noise |
+| noise_stretch | at most 20 nV/rtHz | 232 nV/rtHz, missed | ss_cold | noise |
 | model_agreement | within 0.25 dB | not built | | |
 
 The mismatch row is missed by far. The offsets of the replica's auxiliary
 amplifiers enter the replica's current difference about 39 times, and the
 next step is offset cancellation or a new replica arrangement. The noise
 figure is a stretch goal and gates nothing, and the main auxiliary
-amplifiers give most of it. The sequencer's Icarus benches and its OpenROAD
+amplifiers give most of it. The output common mode, which the ac bench
+prints, sits 9 mV above VOCM at tt, 50 mV above it at ss_cold and 21 mV
+below it at ff_hot, because the CMFB's loop gain at 1 kHz, which loop_cmfb
+prints, is below 30 dB. The sequencer's Icarus benches and its OpenROAD
 flow pass with no failed check, no flow violation and positive setup and
 hold slack. `signoff/pending` lists every open item with its reason.
 
