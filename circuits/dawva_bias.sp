@@ -11,14 +11,15 @@
 XH VDDA ENB VDD VDD sg13_lv_pmos w=400u l=0.3u ng=40 as=98p ad=96p ps=440u pd=419u
 
 * Take IREF into the low-voltage cascode mirror
-* NMOS unit 4/2 sets 10 uA at about 0.2 V of overdrive, cascode 4/0.5
-* PMOS unit 8/2, long enough that its copies hold 1% across drain voltage
+* NMOS unit 16/8 sets 10 uA at about 0.2 V of overdrive, cascode 4/0.5
+* PMOS unit 64/4 at W/L 16 leaves XIT room below GB at ss_cold
+* Both units are large, since the replica's I_REF copies must agree within 0.2%
 XNC0 IREF VBNC NR0 VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XN0 NR0 IREF VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XN0 NR0 IREF VSS VSS sg13_lv_nmos w=16u l=8u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * Bias the NMOS cascodes
 * Long diode, one overdrive above VBN
-XP1 VBNC VBP VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XP1 VBNC VBP VDDA VDDA sg13_lv_pmos w=64u l=4u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
 XNCD VBNC VBNC VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Start the cascode line
@@ -27,21 +28,23 @@ XSU VBNC VSS VDDA VDDA sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd
 
 * Make the PMOS line
 XNC2 VBP VBNC NR2 VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XN2 NR2 IREF VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XP0 VBP VBP VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XN2 NR2 IREF VSS VSS sg13_lv_nmos w=16u l=8u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XP0 NP0 VBP VDDA VDDA sg13_lv_pmos w=64u l=4u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+* Low-voltage cascode, so the diode sees the drain voltage of the replica's cascoded I_REF copies
+XP0C VBP VBPC NP0 VDDA sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * Bias the PMOS load cascodes
 * Sized so the load's lower devices keep about 0.17 V and the cascodes 0.2 V at a 0.70 V peak
 XNC3 VBPC VBNC NR3 VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XN3 NR3 IREF VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XN3 NR3 IREF VSS VSS sg13_lv_nmos w=16u l=8u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XPC VBPC VBPC VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Source 10 uA to each amplifier
-XPA1 IBA1 VBP VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XPA2 IBA2 VBP VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XPA3 IBA3 VBP VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XPA4 IBA4 VBP VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XPCM IBC VBP VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XPA1 IBA1 VBP VDDA VDDA sg13_lv_pmos w=64u l=4u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+XPA2 IBA2 VBP VDDA VDDA sg13_lv_pmos w=64u l=4u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+XPA3 IBA3 VBP VDDA VDDA sg13_lv_pmos w=64u l=4u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+XPA4 IBA4 VBP VDDA VDDA sg13_lv_pmos w=64u l=4u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+XPCM IBC VBP VDDA VDDA sg13_lv_pmos w=64u l=4u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
 
 * Reset the outputs
 * Shorts OUTP to OUTN while RST is asserted during wake-up

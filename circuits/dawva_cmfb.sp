@@ -5,7 +5,7 @@
 * trim sinks at the load cascode sources, so a high M sinks more load current.
 * At balance VBT carries 10 uA and each trim sink 40 uA, the 4 I_REF that the
 * tracking loads carry above the main branch.
-.subckt dawva_cmfb M VOCM VBT IBIAS VDDA VSS
+.subckt dawva_cmfb M VOCM VBT IBIAS VBNC VDDA VSS
 
 * Take the bias current
 XNB IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -29,6 +29,8 @@ XP2 D2 D2 VDDA VDDA sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * Turn the M side into VBT
 XP3 VBT D1 VDDA VDDA sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* Cascode the diode as the trim sinks are, since at L 0.5 a bare diode set the 8 to 1 ratio near 7
+XN3C VBT VBNC NB VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Short L keeps the VBT pole above 150 MHz
-XN3 VBT VBT VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN3 NB VBT VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends dawva_cmfb

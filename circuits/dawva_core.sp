@@ -21,7 +21,7 @@ XAA VDSREF_LOOP DA CGA IBA3 VDDA VSS dawva_aux_replica
 XAB VDSREF_LOOP DB CGB IBA4 VDDA VSS dawva_aux_replica
 
 * Common-mode feedback
-XCM M VOCM VBT IBC VDDA VSS dawva_cmfb
+XCM M VOCM VBT IBC VBNC VDDA VSS dawva_cmfb
 
 * Bias, power-down and reset
 XBIAS IREF ENB RST OUTP OUTN VDD VDDA VBNC VBP VBPC IBA1 IBA2 IBA3 IBA4 IBC VSS dawva_bias
