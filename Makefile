@@ -3,8 +3,9 @@
 PYTHON ?= python3
 CONFIG := signoff/dawva.toml
 CTRL := build/ctrl/dawva_ctrl.sp
+J ?= 4
 
-.PHONY: all ctrl logic test pytest signoff clean
+.PHONY: all ctrl logic test pytest signoff mismatch-breakdown clean
 
 # Run the whole macro at typical
 all: $(CTRL)
@@ -30,6 +31,10 @@ signoff: $(CTRL)
 	@echo "signoff/pending lists what is still open:"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+
+# Break the mismatch row's sigma down by device group, outside CI
+mismatch-breakdown:
+	$(PYTHON) scripts/mismatch_breakdown.py --jobs $(J)
 
 clean:
 	rm -rf build

@@ -1,0 +1,4 @@
++ w=4u l=1u
+.subckt pair_cell INP OUTP VSS
+XM1 OUTP INP VSS VSS sg13_lv_nmos w=4u l=1u
+.ends pair_cell
