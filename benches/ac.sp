@@ -1,8 +1,9 @@
 DAWVA ac bench
 
 * Gain at 1 MHz for the code in gain_code, -3 dB bandwidth, and the
-* on-resistance of the closed gain switch from a separate load at 0.55 V,
-* and the output common mode at the operating point.
+* on-resistance of the closed gain switch from a separate load at 0.55 V.
+* At the operating point it prints the output common mode and replica A's
+* VDS over its saturation voltage.
 .param gain_code=3
 .include circuits/dawva_core.sp
 .include benches/parts.sp
@@ -43,6 +44,10 @@ set nominal = "$&nominal_db"
 * Print the output common mode
 let output_common_mode = (v(outp) + v(outn)) / 2
 echo "output_common_mode_v = $&output_common_mode"
+
+* Print replica A's triode margin
+let replica_a_margin = @n.xdut.xrep.xta.nsg13_lv_nmos[vds] / @n.xdut.xrep.xta.nsg13_lv_nmos[vdss]
+echo "replica_a_vds_over_vdsat = $&replica_a_margin"
 
 * Measure the closed switch
 if code = 0

@@ -26,16 +26,16 @@ GROUPS = {
         "dawva_replica XPA", "dawva_replica XQA", "dawva_replica XPX", "dawva_replica XQX",
     ],
     "reference_copies": [
-        "dawva_replica XIT", "dawva_replica XIBC", "dawva_replica XIB",
-        "dawva_replica XIDC", "dawva_replica XID",
+        "dawva_replica XIT", "dawva_replica XITC", "dawva_replica XIBC", "dawva_replica XIB",
+        "dawva_replica XIX", "dawva_replica XIXC",
         "dawva_bias XN0", "dawva_bias XNC0", "dawva_bias XN2", "dawva_bias XNC2",
-        "dawva_bias XP0", "dawva_bias XP1", "dawva_bias XNCD", "dawva_bias XN3",
+        "dawva_bias XP0", "dawva_bias XP0C", "dawva_bias XP1", "dawva_bias XNCD", "dawva_bias XN3",
         "dawva_bias XNC3", "dawva_bias XPC",
     ],
     "main_aux": ["dawva_aux *"],
     "input_devices": ["dawva_gm XTP*", "dawva_gm XTN*"],
     "rref_and_load": [
-        "dawva_replica XRRA", "dawva_replica XRRB", "dawva_replica XRSP", "dawva_replica XRSN",
+        "dawva_replica XRA*", "dawva_replica XRB*", "dawva_replica XRSP", "dawva_replica XRSN",
         "dawva_load * rppd",
     ],
     "cmfb": [
