@@ -47,8 +47,8 @@ XCP OUTN CGP DP VSS sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.4u pd
 XCN OUTP CGN DN VSS sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 
 * Tracking loads, 32 times the replica's tracking diode
-* The diode carries (I_A + I_REF)/2, so each load sources 16 (I_A + I_REF).
-* With the 8 I_REF of the CMFB trim sinks the side gets 16 (I_A + I_REF/2),
+* The diode carries I_A/2 + 3 I_REF/8, so each load sources 16 I_A + 12 I_REF.
+* With the 4 I_REF of the CMFB trim sinks the side gets 16 (I_A + I_REF/2),
 * the main branch current, at every corner.
 * L 1 for output resistance, 640 um so they stay near saturation on 0.17 V
 XLP LP VBL VDDA VDDA sg13_lv_pmos w=640u l=1u ng=32 as=127.6p ad=121.6p ps=692.8u pd=652.2u
@@ -59,13 +59,13 @@ XLN LN VBL VDDA VDDA sg13_lv_pmos w=640u l=1u ng=32 as=127.6p ad=121.6p ps=692.8
 XKP OUTN VBPC LP VDDA sg13_lv_pmos w=640u l=1u ng=32 as=127.6p ad=121.6p ps=692.8u pd=652.2u
 XKN OUTP VBPC LN VDDA sg13_lv_pmos w=640u l=1u ng=32 as=127.6p ad=121.6p ps=692.8u pd=652.2u
 
-* Common-mode trim sinks at the load cascode sources, 8 fingers of the CMFB diode
+* Common-mode trim sinks at the load cascode sources, 4 fingers of the CMFB diode
 * The low-impedance node keeps their pole far above the common-mode crossover
-XMP MP VBT VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XMN MN VBT VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XMP MP VBT VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMN MN VBT VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * Trim cascodes
-* They hold the sinks near the CMFB diode's drain voltage, so the 8 to 1 ratio holds
-XMCP LP VBNC MP VSS sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMCN LN VBNC MN VSS sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* They hold the sinks near the CMFB diode's drain voltage, so the 4 to 1 ratio holds
+XMCP LP VBNC MP VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMCN LN VBNC MN VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 .ends dawva_gm

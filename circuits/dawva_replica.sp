@@ -6,8 +6,8 @@
 * difference on Cint. The follower from X gives VDSREF, which the replica and
 * main auxiliary amplifiers copy onto every triode drain. The loop settles
 * where I_B - I_A = I_REF, so each replica device has gm = 1/Rref.
-* A second copy of I_A plus a copy of I_REF, both at half scale, make VBL,
-* the gate of the tracking loads.
+* Half a copy of I_A and three eighths of a copy of I_REF make VBL, the
+* gate of the tracking loads.
 .subckt dawva_replica INP INN VDSREF VBL DA DB CGA CGB VBN VBNC VBP VBPC VDDA VSS
 
 * Sense input common mode
@@ -75,11 +75,13 @@ XF VDDA X VDSREF VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRF VDSREF VSS VSS rppd w=1u l=62u
 
 * Make the tracking bias
-* Half copies of I_A and I_REF into one NMOS diode, turned round into VBL.
+* Copies of I_A and I_REF into one NMOS diode, turned round into VBL.
 * Both mirrors are low-voltage cascodes, since bare 4/1 devices moved I_track by 8% at tt.
 XPT PT VBC VDDA VDDA sg13_lv_pmos w=17u l=3.6u as=5.78p ad=5.78p ps=34.68u pd=34.68u
 XQT NT VBPC PT VDDA sg13_lv_pmos w=17u l=0.5u as=5.78p ad=5.78p ps=34.68u pd=34.68u
-XIR NT VBP VDDA VDDA sg13_lv_pmos w=32u l=4u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
+* Three eighths of I_REF, so with the half copy of I_A the loads get 16 I_A + 12 I_REF
+XIR NIR VBP VDDA VDDA sg13_lv_pmos w=24u l=4u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+XIRC NT VBPC NIR VDDA sg13_lv_pmos w=7.5u l=1u as=2.55p ad=2.55p ps=15.68u pd=15.68u
 * Same unit and cascode as the bias block's NMOS mirror
 XNTC NT VBNC NTS VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNT NTS NT VSS VSS sg13_lv_nmos w=16u l=8u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
