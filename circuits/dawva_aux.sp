@@ -1,46 +1,62 @@
 * DAWVA main auxiliary amplifier
 
 * OUT = A (VP - VM). The PMOS pair folds into NMOS common-gate devices and
-* a PMOS mirror gives the single-ended output. IBIAS is pushed into a stack
-* of two NMOS diodes. The lower diode biases the sinks and the tail leg, and
-* the stack top biases the common-gate devices, so each sink keeps its drain
-* above saturation. Without IBIAS every branch is off.
+* a PMOS mirror gives the single-ended output. The folding sinks have their
+* own NMOS cascodes, since this kit's NMOS output resistance alone held the
+* gain near 58 dB. IBIAS flows through a long diode and two rppd taps, which
+* set the sink gate (NR), the sink cascode gate (NK) and the common-gate
+* gate (IBIAS). Without IBIAS every branch is off.
 .subckt dawva_aux VP VM OUT IBIAS VDD VSS
 
-* Reference stack, 10 uA
-* W/L 2 at L 4 so the sinks add little offset and noise to the folded pair
-XRB NR NR VSS VSS sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-* Over six times wider than the common-gate devices per current, so their sources sit above the sinks' saturation voltage
-XRC IBIAS IBIAS NR VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=4.8p ps=41.4u pd=21u
+* Reference diode, 10 uA
+* L 12 and low gm/I, so the sinks copied from it add little offset and noise
+XRB NR NR VSS VSS sg13_lv_nmos w=19.5u l=12u ng=2 as=6.63p ad=4.68p ps=40.4u pd=20.5u
 
-* Tail bias leg, 2.5 uA
-* Wider than its 2.5 uA share of the reference, since narrow devices carry less
-XTS TB NR VSS VSS sg13_lv_nmos w=2.5u l=4u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XTD TB TB VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Bias taps, about 0.15 V and 0.13 V at 10 uA
+* The lower tap holds the sinks just above saturation at every corner, the
+* upper one gives the sink cascodes their drain-source voltage
+XR1 NK NR VSS rppd w=0.5u l=29u
+XR2 IBIAS NK VSS rppd w=0.5u l=25u
 
-* Tail, 10 uA, 4 times the bias leg
-XTL S TB VDD VDD sg13_lv_pmos w=9.5u l=2u ng=2 as=3.23p ad=2.28p ps=20.4u pd=10.5u
+* Tail bias leg, 1.4 uA
+XTS TB NR VSS VSS sg13_lv_nmos w=3.2u l=12u as=1.09p ad=1.09p ps=7.08u pd=7.08u
+* L 4 for low gm/I, since tail noise reaches the output above the mirror pole
+XTD TB TB VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Input pair, 5 uA each
-* L 1, since at L 2 the pair's own gate charging added 15 degrees of lag at 50 MHz
-XIP FP VP S VDD sg13_lv_pmos w=32u l=1u ng=4 as=9.28p ad=7.68p ps=50.3u pd=33.9u
-XIM FM VM S VDD sg13_lv_pmos w=32u l=1u ng=4 as=9.28p ad=7.68p ps=50.3u pd=33.9u
+* Tail, 25 uA, 20 times the bias leg's width
+XTL S TB VDD VDD sg13_lv_pmos w=40u l=4u ng=4 as=11.6p ad=9.6p ps=62.3u pd=41.9u
 
-* Folding sinks, 12.5 uA each, 5/4 of the reference
-XSP FP NR VSS VSS sg13_lv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XSM FM NR VSS VSS sg13_lv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+* Input pair, 13 uA each
+* 160 um2 a device for 0.25 mV of pair offset, L 1 for gm/I near 24
+XIP FP VP S VDD sg13_lv_pmos w=160u l=1u ng=16 as=40.4p ad=38.4p ps=188u pd=168u
+XIM FM VM S VDD sg13_lv_pmos w=160u l=1u ng=16 as=40.4p ad=38.4p ps=188u pd=168u
 
-* Common-gate devices, 7.5 uA each
-* More current than the pair, so the folding-node pole sits near 300 MHz
-XCP D IBIAS FP VSS sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XCM OUT IBIAS FM VSS sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* Folding sinks, 18 uA each, 1.85 times the reference
+* Same L as the diode, 324 um2 and gm/I near 10 for offset and noise
+XSP KP NR VSS VSS sg13_lv_nmos w=36u l=12u ng=4 as=10.4p ad=8.64p ps=56.3u pd=37.9u
+XSM KM NR VSS VSS sg13_lv_nmos w=36u l=12u ng=4 as=10.4p ad=8.64p ps=56.3u pd=37.9u
+
+* Sink cascodes
+* Wide and short, since only about 0.1 V is left to them below the folding
+* nodes. That puts them at the edge of saturation, where they still lift the
+* sinks' output resistance several times.
+XKP FP NK KP VSS sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=5.76p ps=49.4u pd=25u
+XKM FM NK KM VSS sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=5.76p ps=49.4u pd=25u
+
+* Common-gate devices, 5 uA each
+* Small, since the folding nodes already carry the wide pair's drains
+XCP D IBIAS FP VSS sg13_lv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XCM OUT IBIAS FM VSS sg13_lv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
 * Output mirror, diode on the VP side
-* Wide, so the diode leaves the common-gate device on its side saturated at ss_cold
-XMD D D VDD VDD sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XMO OUT D VDD VDD sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+* L 8 for the output resistance, wide so the diode leaves the common-gate
+* device on its side saturated at ss_cold. The mirror pole sits far below
+* the loop crossover, because at L 6 it came close enough to leave code 0
+* at 55 degrees at ff_hot.
+XMD D D VDD VDD sg13_lv_pmos w=32u l=8u ng=4 as=9.28p ad=7.68p ps=50.3u pd=33.9u
+XMO OUT D VDD VDD sg13_lv_pmos w=32u l=8u ng=4 as=9.28p ad=7.68p ps=50.3u pd=33.9u
 
-* Compensation, 40 fF at the output
-* The gm stage's output pole puts a zero near 10 MHz into the loop, so the crossover needs this cap to stay near 50 MHz
-XCC OUT VSS cap_cmim w=5.1u l=5.1u
+* Compensation at the output
+* It sets the loop crossover near 15 MHz, which keeps 60 degrees at code 0
+XCC OUT VSS cap_cmim w=14u l=14u
 .ends dawva_aux
