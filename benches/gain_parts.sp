@@ -2,7 +2,9 @@ DAWVA gain_parts bench
 
 * Splits the gain at 1 MHz into factors that multiply to it exactly, each
 * printed in dB: the resistor ratio of the load half over Rref, the main
-* devices' gm over the replica's chord gm, the replica's chord gm times Rref,
+* devices' gm over the replica's chord gm (parted into the ratio of their
+* drain voltages and the rest, the curvature of gm against the gate
+* voltage), the replica's chord gm times Rref,
 * the output impedance against the load string, the signal current lost
 * into the triode devices, and the pole at 1 MHz. It reads device operating
 * points, so it runs on the schematic without mismatch only.
@@ -39,7 +41,7 @@ iprobe probep proben dc 100u
 xprobe probep proben vocm s0 s1 s2 0 dawva_load
 
 .control
-save code outp outn inp inn probep proben xdut.xrep.gb xdut.xrep.ga
+save code outp outn inp inn probep proben xdut.xrep.gb xdut.xrep.ga xdut.dp xdut.dn xdut.da xdut.db
 op
 let nominal = 10 ^ (4 * v(code) / 20)
 
@@ -56,6 +58,10 @@ let i_difference = @n.xdut.xrep.xtb.nsg13_lv_nmos[ids] - @n.xdut.xrep.xta.nsg13_
 let chord = i_difference / (v(xdut.xrep.gb) - v(xdut.xrep.ga))
 let tangent_over_chord = gm_main / (16 * chord)
 let chord_times_rref = chord * rref
+
+* Part the gm ratio into drain voltage and curvature, since gm = k VDS in triode
+let drain_offset = (v(xdut.dp) + v(xdut.dn)) / (v(xdut.da) + v(xdut.db))
+let curvature = tangent_over_chord / drain_offset
 set op_run = $curplot
 
 * Measure the gain
@@ -81,7 +87,8 @@ let pole = {$gain_run}.gain_1m / {$gain_run}.gain_10k
 
 * Print every factor in dB
 let resistor_ratio_db = 20 * log10({$op_run}.resistor_ratio)
-let tangent_over_chord_db = 20 * log10({$op_run}.tangent_over_chord)
+let drain_offset_db = 20 * log10({$op_run}.drain_offset)
+let curvature_db = 20 * log10({$op_run}.curvature)
 let chord_times_rref_db = 20 * log10({$op_run}.chord_times_rref)
 let output_impedance_db = 20 * log10(output_impedance)
 let current_loss_db = 20 * log10(current_loss)
@@ -89,7 +96,8 @@ let pole_db = 20 * log10(pole)
 let gain_error_db = 20 * log10({$gain_run}.gain_1m / {$op_run}.nominal)
 let z_out_kohm = z_10k / 1e3
 echo "resistor_ratio_db = $&resistor_ratio_db"
-echo "tangent_over_chord_db = $&tangent_over_chord_db"
+echo "drain_offset_db = $&drain_offset_db"
+echo "curvature_db = $&curvature_db"
 echo "chord_times_rref_db = $&chord_times_rref_db"
 echo "output_impedance_db = $&output_impedance_db"
 echo "current_loss_db = $&current_loss_db"
