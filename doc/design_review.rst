@@ -104,3 +104,87 @@ shows the fix, or says that none does yet.
        wake-up benches run both forms of the load and each prints its own
        figure.
      - ``pm_cmfb`` and ``wakeup``, both load forms
+
+Review of the revision for accuracy under mismatch
+--------------------------------------------------
+
+The first whole circuit missed the gain row under mismatch by far, and the
+plan's sections on accuracy under mismatch, budgets, verification and layout
+were revised and reviewed again in the same way. The replica that was then
+built differs from the revised plan's example in three points: replica
+devices of one unit each instead of two, I_REF added to the integrating node
+by a second cascoded PMOS copy instead of being sunk from the comparison
+diode, and a tracking bias made from half a copy of I_A and three eighths of
+a copy of I_REF. That arrangement had a review of its own, by one reviewer
+who saw only the specification and the revised plan and worked the cases by
+hand and with single-device simulations of the kit's models. Its three
+findings are the last three rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Shown by
+   * - One-unit replica devices with replica aux amplifiers sized for
+       0.3 mV put the replica drain pole at 11 to 56 MHz, so a 40 MHz aux
+       crossover keeps only 16 to 54 degrees.
+     - Serious
+     - The replica aux amplifier's crossover is held near 10 MHz, below
+       half the replica drain pole, by a compensation capacitor with a
+       series resistor.
+     - ``pm_aux`` (loops a and b) and ``pm_replica`` at every code and
+       corner
+   * - A design exactly at the budget (sigma 0.2 dB, systematic 0.25 dB)
+       fails about one seed set in eleven, and the first circuit's
+       systematic error at ss_cold and 12 dB was -0.38 dB with mismatch
+       off.
+     - Serious
+     - The systematic error was split into its causes and removed (see
+       the design notes), and the mismatch sigma was taken down to about
+       0.11 dB with the breakdown run.
+     - ``gain_error`` at every code and corner, ``gain_error_mismatch``,
+       the ``gain_parts`` bench and ``make mismatch-breakdown``
+   * - With Rref = 20 kohm, N = 16 and one-unit replicas, a tracking load of
+       8 times the replica's mean current supplies only half the branch.
+     - Serious
+     - Each tracking load sources 16 I_A + 12 I_REF and the CMFB trim sinks
+       take 4 I_REF, so each side gets 16 (I_A + I_REF/2).
+     - The output common mode printed by the ac bench, and ``pm_cmfb``
+   * - A larger VDS and a larger gate step spend the same triode margin.
+     - Minor
+     - VDS near 72 mV at ss_cold with a 200 mV gate step. Replica A keeps a
+       VDS of about 0.29 of its saturation voltage at ss_cold.
+     - ``ac.replica_a_vds_over_vdsat`` at every corner, ``gain_error`` at
+       code 0 on ss_cold
+   * - A budget of 150 CPU minutes is 29 minutes on 8 cores, and an extracted
+       core lengthens every transient.
+     - Minor
+     - The budget is 25 minutes on 8 cores and 120 CPU minutes. The core is
+       not drawn yet, so no extracted run has been timed.
+     - Not shown yet, since the core is not drawn
+   * - The replica loop was estimated to cross over at 2.4 to 3.9 MHz, not
+       near 1 MHz, which with a 5.5 MHz replica aux loop would leave
+       52.6 degrees at ss with cap bcs.
+     - Minor
+     - The replica aux loops cross near 10 MHz. The loop_replica bench
+       reads 0.9 to 1.4 MHz and more than 90 degrees at the three corners
+       and at ss with res and cap bcs, which the studies configuration runs.
+     - ``pm_replica``, and ``loop_replica`` at the ``ss_cold_passive_bcs``
+       corner of the studies configuration
+   * - The mismatch budget closes only if whole amplifiers, not their input
+       pairs alone, meet their offset figures.
+     - Minor
+     - The main aux amplifier was sized for at most 0.4 mV and the replica
+       aux amplifier for at most 0.3 mV of input offset, with mirrors and
+       sinks at low gm/I.
+     - ``gain_error_mismatch`` and ``make mismatch-breakdown``
+   * - The branch runs at 238 to 374 uA, not 170 to 350 uA, since the
+       threshold at L = 3.6 um is lower than assumed, and a trim of
+       8 I_REF a side costs 0.1 mW at tt.
+     - Minor
+     - The trim went back to 4 I_REF a side, with three eighths of I_REF in
+       the tracking bias.
+     - ``active_power`` at tt
