@@ -2,8 +2,9 @@ Design notes
 ============
 
 These notes keep each design failure that a simulation showed while the
-first whole circuit was built, with its cause and the fix that is now in the
-circuit. Figures come from the project's benches at the corner named.
+circuit was built and then revised for accuracy under mismatch, with its
+cause and the fix that is now in the circuit. Figures come from the
+project's benches at the corner named.
 
 Bias
 ----
@@ -40,6 +41,174 @@ Injected reference current 10% high
    The copy is now cascoded, and the common-mode sense resistors were raised
    to 40 kohm so that they draw no significant share of it.
 
+Accuracy under mismatch
+-----------------------
+
+Systematic gain error of the first circuit
+   The first whole circuit read -0.38 dB at ss_cold and code 3 with
+   mismatch off. The ``gain_parts`` bench of the studies configuration
+   splits the gain at 1 MHz into factors that multiply to it exactly. It was
+   run on the first circuit from a checkout of that circuit, with the bench's
+   replica names and N = 8 edited to suit, and on the current circuit with
+   ``signoff sim studies/dawva_studies.toml gain_parts --corner ss_cold``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Factor at ss_cold, code 3
+        - First circuit
+        - Current circuit
+      * - Load half over Rref
+        - -0.023 dB
+        - +0.039 dB
+      * - Main devices' drain voltage over the replica's
+        - +0.074 dB with the next row
+        - -0.003 dB
+      * - Curvature of gm against the replica's chord
+        -
+        - +0.088 dB
+      * - Replica chord gm times Rref
+        - +0.090 dB
+        - +0.006 dB
+      * - Output impedance against the load string
+        - -0.205 dB
+        - -0.047 dB
+      * - Signal current lost into the triode devices
+        - -0.179 dB
+        - -0.009 dB
+      * - Pole at 1 MHz
+        - -0.135 dB
+        - -0.109 dB
+      * - Gain error at 1 MHz
+        - -0.377 dB
+        - -0.034 dB
+
+   Four causes were found and removed. The main auxiliary amplifiers had a
+   DC gain of only about 73, so 2% of the signal current flowed into the
+   triode devices' own conductance (3.4 mS a side at ss_cold) instead of
+   through the cascodes. They now have more than 60 dB. The PMOS tracking
+   loads sat 35 mV above their saturation voltage with 7 kohm of output
+   resistance, so the outputs saw 455 kohm differentially. The loads and
+   their cascodes are now 640 um at L = 1 um, and the aux gain also lifts
+   the NMOS side, which gives about 2 Mohm differentially at ss_cold. The injected
+   reference current read 0.9% above the current through Rref, because the
+   PMOS copies ran at other drain voltages than their diode. Every I_REF
+   copy is now cascoded at the load cascodes' current density. Rref was two
+   single segments, which carry a smaller share of rppd heads than the load
+   half's four segments, and the heads do not follow the sheet-resistance
+   corner. Rref is now 16 segments of 1.25 kohm.
+
+   The main devices' tangent gm at the common mode lies 0.04 to 0.09 dB
+   above the replica's chord gm over the 200 mV gate step. This curvature and
+   the gain switches' higher resistance at ss_cold are taken out by centring
+   each code's tap between ss_cold and ff_hot, which leaves every code
+   within 0.08 dB at the three corners.
+
+Mismatch breakdown
+   ``make mismatch-breakdown`` reruns the 30 fixed seeds of the mismatch row
+   at ss_cold with mismatch switched off outside one device group. It was run
+   on the first circuit, on the replica rearranged with the first auxiliary
+   amplifiers, and on the current circuit, and read as follows (gain sigma
+   in dB, then output common-mode sigma in mV). The "other" group holds the
+   tracking bias, the cascodes, the loads, the level shift, the bias block's
+   remaining devices and the gain switches.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Group
+        - First circuit
+        - Replica rearranged
+        - Current circuit
+      * - All devices
+        - 1.328, 71.3
+        - 0.534, 42.0
+        - 0.113, 32.7
+      * - Replica devices A and B
+        - 0.075, 3.4
+        - 0.062, 1.8
+        - 0.063, 3.5
+      * - Replica aux amplifiers
+        - 0.916, 55.2
+        - 0.458, 21.4
+        - 0.057, 4.0
+      * - Comparison mirror
+        - 0.290, 13.5
+        - 0.027, 1.1
+        - 0.027, 2.1
+      * - I_REF copies
+        - 0.139, 26.5
+        - 0.030, 4.4
+        - 0.030, 8.4
+      * - Main aux amplifiers
+        - 0.244, 50.5
+        - 0.197, 18.4
+        - 0.028, 5.1
+      * - Input devices
+        - 0.003, 1.4
+        - 0.003, 0.5
+        - 0.003, 1.1
+      * - Rref and the load string
+        - 0.038, 1.2
+        - 0.029, 0.7
+        - 0.029, 1.3
+      * - CMFB and trim sinks
+        - 0.008, 21.4
+        - 0.001, 19.4
+        - 0.003, 19.5
+      * - Other devices
+        - 0.014, 4.8
+        - 0.010, 11.9
+        - 0.005, 23.9
+
+   ngspice draws no random number for a device whose mismatch is off, so a
+   group's devices take other draws than in the run with every device on.
+   Each group's sigma is its own estimate of that group's share, and the
+   groups' root-sum-square need not equal the full run's sigma. With 30
+   samples each sigma is uncertain by about 13%.
+
+   The first circuit's spread came from the two replica aux amplifiers'
+   offsets (about 2 mV each), which a 100 mV gate step turned into about
+   3% of gain per mV, and from the comparison mirror and the I_REF copies.
+   The gate step is now 200 mV (Rref = 20 kohm, N = 16, one-unit replica
+   devices of 4.8/3.6 um, VDS near 72 mV at ss_cold). The comparison mirror
+   is 34/3.6 um and the bias units are 16/8 um (NMOS) and 64/4 um (PMOS),
+   all in low-voltage cascodes. The replica aux amplifiers have a 300 um2
+   pair and 0.18 to 0.22 mV of offset sigma, and the main aux amplifiers
+   0.33 mV. The ac bench now reads a sigma of 0.113 dB, a mean of
+   -0.053 dB and a range of -0.333 to +0.126 dB over the 30 samples. What
+   is left comes from the replica devices' thresholds, the replica aux
+   amplifiers, and about 0.03 dB each from the comparison mirror, the I_REF
+   copies, the main aux amplifiers and the resistors. The output common mode
+   still spreads with a sigma of 33 mV, mostly from the CMFB and the
+   tracking bias, and stands on the pending list.
+
+Replica mirror output out of saturation at ff_hot
+   A weak level-shift follower (1/10 um) was tried to lift X close to the
+   top of Rref, so that the I_REF copy into X and the one into Rref saw the
+   same drain voltage. At ff_hot its gate-source voltage rose to 0.94 V, X
+   reached 1.06 V, and the comparison mirror's output cascode left
+   saturation, so the replica's chord gm read 4.4% low. Both copies are
+   now cascoded instead, and the follower is back to 2/1 um.
+
+Tracking loads 8% above the branch current at tt
+   The tracking bias first went through a bare 4/1 um NMOS mirror and an
+   uncascoded PMOS diode, whose drain voltages differed from their copies'
+   by 0.3 V. The output common mode rose to 0.67 V at tt and 0.78 V at
+   ff_hot. Both mirrors are now low-voltage cascodes like the bias block's.
+
+CMFB diode copied at 7 to 1
+   The trim sinks have cascodes but the CMFB's VBT diode had none, so at
+   L = 0.5 um the 8 to 1 trim ratio read about 7 to 1 and the output common
+   mode rose by 50 mV. The diode is now cascoded the same way.
+
+Trim of 8 I_REF a side cost 0.1 mW
+   With N = 16 the first tracking bias made the loads source
+   16 (I_A + I_REF), which needed 8 I_REF of trim a side and took 1.27 mW at
+   tt. The tracking bias now adds three eighths of I_REF to half of I_A, so
+   the loads source 16 I_A + 12 I_REF and the trim is 4 I_REF again. The thd
+   bench reads 1.17 mW at tt.
+
 Auxiliary amplifiers
 --------------------
 
@@ -70,6 +239,63 @@ Main amplifier's mirror starved its common-gate device at ss_cold
    amplifier's mirror was widened the same way, and its compensation grew
    to 0.15 pF to hold loop B above 60 degrees at ff_hot.
 
+Main auxiliary amplifier gain held near 58 dB by the NMOS devices
+   With a long PMOS output device the main amplifier still read only
+   58 to 59 dB in place, because the kit's NMOS devices have an Early
+   voltage of only 1 to 5 V. The common-gate devices multiplied the
+   folding-node resistance only about 25 times. The folding sinks now have
+   their own short, wide NMOS cascodes, biased from two rppd taps in the
+   IBIAS leg, and the amplifier reads 61.7 to 63.2 dB at tt, ss_cold and
+   ff_hot.
+
+Folding nodes too high for the input pair at ff_hot
+   The first tap values put the folding nodes near 0.36 V. That left the
+   pair 0.15 V at ff_hot and halved its output resistance there. The lower
+   tap now holds the sinks just above saturation at every corner, and the
+   upper tap leaves the sink cascodes about 0.1 V.
+
+Common-gate current set by a difference of two currents
+   The common-gate current is the sink current less the pair current, so a
+   small change of the tail ratio moved it from 1.8 to 7 uA across trials.
+   At 7 uA the mirror diode took the headroom of its common-gate device at
+   ss_cold, and at 1.8 uA the gain fell at ff_hot. The sink ratio and the
+   tail leg now give about 5 uA at every corner.
+
+Main auxiliary loop at 55 degrees at code 0 and ff_hot
+   With an L 6 output mirror the mirror pole sat near 3 MHz, and its doublet
+   together with the gm stage's output pole at code 0 left loop p at
+   54.8 degrees. A larger output capacitor alone gained only 2 degrees. The
+   mirror is now L 8, which moves its pole lower, and the output capacitor
+   is 14 by 14 um. The loops then read at least 61.6 degrees.
+
+Replica loop B at 32 degrees with a slow inner loop
+   A first replica aux amplifier with its tail from a PMOS source crossed
+   over near 5 MHz. Loop b is measured with the replica loop closed, so it
+   also carries the replica loop's own path, which grows as about
+   2.35 MHz over f. The inner crossover is now held near 10 MHz, and a
+   series resistor with the compensation capacitor adds a zero near 16 MHz,
+   which gives 62 to 68 degrees on loop b.
+
+Replica aux mirror sized for offset was too slow
+   A mirror sized for low offset put its doublet near 10 MHz and cost about
+   10 degrees at the crossover. The mirror is now very large and slow
+   instead (48/12 um), with its pole near 1 MHz, so the loop runs on the
+   direct half alone and the mirror's offset hardly counts.
+
+Replica aux folding nodes and sinks out of saturation
+   In the first bias scheme of the replica aux amplifier the folding nodes
+   sat too high for the D-side common-gate device and the sinks. The
+   common-gate gates now sit on the tail node, so each pair device keeps one
+   common-gate VGS across it at every corner. A sink reference stacked as
+   two diodes above the tail had no headroom and the operating point
+   failed, so it now feeds a single diode.
+
+Start-up record still drifting at 7.5 us
+   With 1600 um2 sinks in the replica aux amplifier, their reference node
+   settled through a 0.9 uA diode with a time constant near 1.5 us. The
+   sinks are now a quarter of that area and the reference carries 1.7 uA,
+   and the startup bench settles in 3.0 us at ss_cold.
+
 Replica loop B printed 415 degrees
    The continuous phase of loop B started one turn away, so the bench
    printed 415 instead of 55 degrees. The loop benches now wrap the margin
@@ -85,8 +311,9 @@ Trim sinks copied the CMFB diode at the wrong ratio
 
 PMOS loads too soft at code 3
    Loads with about 100 kohm of output resistance shunted R_half and gave
-   -0.35 dB at 12 dB. The loads and their cascodes are now 320 um at
-   L = 0.5 um, which raises the output resistance above 250 kohm.
+   -0.35 dB at 12 dB. The loads and their cascodes went to 320 um at
+   L = 0.5 um and later to 640 um at L = 1 um (see the systematic gain
+   error above).
 
 Load taps fitted to the wrong switch resistance
    The rppd heads and contacts add about 70 ohm to each segment, not the
@@ -97,10 +324,11 @@ Output common mode 100 mV off after the 85/15 split
    Biasing the loads at a fixed 85% of the branch current left the CMFB
    with the whole spread of I_track against the branch current, and the
    output common mode moved by about 100 mV across corners. The loads now
-   source 8 (I_A + I_REF) and the trim sinks take 4 I_REF at balance, so the
-   load current follows the branch current by design and the CMFB corrects
-   only what remains. What remains still moves the output common mode by up
-   to 50 mV at ss_cold, and stands on the pending list.
+   follow the replica's currents (16 I_A + 12 I_REF) and the trim sinks
+   take 4 I_REF at balance, so the load current follows the branch current
+   by design and the CMFB corrects only what remains. What remains still
+   holds the output common mode 30 to 55 mV above VOCM, and stands on the
+   pending list.
 
 Power-down and control
 ----------------------

@@ -31,31 +31,33 @@ shows the fix, or says that none does yet.
    * - One-unit replica devices and a plain comparison mirror give a 12 dB
        gain spread near 0.8 dB at 3 sigma.
      - Serious
-     - Replica devices of two units each. The comparison mirror and the
-       I_REF copies are not yet sized for the mismatch budget.
-     - ``gain_error_mismatch``, which is not met yet and is listed as pending
+     - Replica devices of two units each at first. The first circuit still
+       missed the row by far, and the revision below took the gate step to
+       200 mV with one-unit replica devices, sized the comparison mirror and
+       the I_REF copies for 0.2% and cut the aux amplifiers' offsets.
+     - ``gain_error_mismatch``
    * - A CMFB that drives the whole load crosses over in the GHz range, and
        one weak enough to be stable cannot absorb the spread of the branch
        current over corners.
      - Serious
-     - The tracking loads carry 8 (I_A + I_REF) and the CMFB's trim sinks take
-       4 I_REF at balance, so the loads follow the branch current by design
-       and the CMFB corrects only what remains. The output common mode is
-       still up to 50 mV off at ss_cold and stands on the pending list. The
+     - The tracking loads source 16 I_A + 12 I_REF and the CMFB's trim sinks
+       take 4 I_REF at balance, so the loads follow the branch current by
+       design and the CMFB corrects only what remains. The output common
+       mode is still 30 to 55 mV off and stands on the pending list. The
        output common-mode node is the dominant pole of the CMFB loop and VBT
        the second.
      - ``pm_cmfb`` at every code and corner, ``startup`` from either rail
    * - PMOS loads sized at ss_cold enter triode at ff, 70 C and 1.08 V on a
        0.70 V output peak.
      - Serious
-     - Loads and cascodes of 320 um at L = 0.5 um, biased for about 0.17 V
+     - Loads and cascodes of 640 um at L = 1 um, biased for about 0.17 V
        and 0.2 V.
      - ``thd``, and the crossing run at ff, 70 C, 1.08 V (not run yet)
    * - Replica auxiliary amplifiers copied from the main ones would cross
        over near the replica drain pole.
      - Serious
-     - A separate, slower replica amplifier, whose loops cross over at 15
-       to 18 MHz at ss_cold.
+     - A separate, slower replica amplifier, whose loops cross over at 7
+       to 11 MHz.
      - ``pm_aux``, which prints all four auxiliary loops
    * - Gain codes synchronised bit by bit can show a wrong code for one cycle.
      - Minor

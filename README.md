@@ -10,9 +10,9 @@ The gain comes from an open-loop transconductor whose input devices run in
 triode. An auxiliary amplifier on each side holds the input devices' drain
 voltage at VDSREF through a regulated cascode. A replica loop moves VDSREF
 until two replica devices, whose gates differ by IREF times Rref, draw
-currents that differ by IREF. Each input device then has a
-transconductance of 8/Rref, and the gain is set by a ratio of rppd
-resistors.
+currents that differ by IREF. Each input device is 16 replica devices, so
+it has a transconductance of 16/Rref, and the gain is set by a ratio of
+rppd resistors.
 
 ## Block diagram
 
@@ -25,7 +25,7 @@ resistors.
    +------------------+|                          | decoder, clock   |
             |          |                          | gate             |
    +--------v----------v-------------------+      +------------------+
-   | dawva_replica: 2+2 triode units, Rref, |--- VDSREF ---+         |
+   | dawva_replica: 1+1 triode units, Rref, |--- VDSREF ---+         |
    | OTA, level shift, dawva_aux_replica x2 |-- I_track -+ |         | S0 S1 S2
    +----------------------------------------+            | |         |
   INP -->+-------------------------+  dawva_aux P, N <----|-+         |
