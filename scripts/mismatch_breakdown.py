@@ -272,12 +272,7 @@ def read_values(path, row=ROW, corner=CORNER, samples=SAMPLES):
         match = re.fullmatch(rf"{re.escape(corner)} .*sample (\d+)", fields[1])
         if not match:
             raise BreakdownError(f"{path}:{number}: '{fields[1]}' is not a sample at {corner}")
-        try:
-            value = float(fields[2])
-        except ValueError:
-            raise BreakdownError(f"{path}:{number}: value '{fields[2]}' is not a number") from None
-        if not math.isfinite(value):
-            raise BreakdownError(f"{path}:{number}: value '{fields[2]}' is not finite")
+        value = finite_number(fields[2], f"{path}:{number}: value")
         sample = int(match.group(1))
         if sample in values:
             raise BreakdownError(f"{path}:{number}: sample {sample} appears twice")
@@ -287,6 +282,17 @@ def read_values(path, row=ROW, corner=CORNER, samples=SAMPLES):
             f"{path}: {row} has {len(values)} samples, expected samples 1 to {samples}"
         )
     return [values[sample] for sample in range(1, samples + 1)]
+
+
+def finite_number(text, where):
+    """The finite number that text spells, or an error that names where it stood."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise BreakdownError(f"{where} '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise BreakdownError(f"{where} '{text}' is not finite")
+    return value
 
 
 def sample_folder(run, sample):
@@ -305,13 +311,7 @@ def read_echo(log, name=COMMON_MODE):
     found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", log.read_text(errors="replace"), re.MULTILINE)
     if len(found) != 1:
         raise BreakdownError(f"{log}: {len(found)} lines print {name}, expected one")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise BreakdownError(f"{log}: {name} reads '{found[0]}', not a number") from None
-    if not math.isfinite(value):
-        raise BreakdownError(f"{log}: {name} reads '{found[0]}'")
-    return value
+    return finite_number(found[0], f"{log}: {name}")
 
 
 def count_switched_off(cells_spice):

@@ -239,7 +239,7 @@ def test_echo_reader_takes_the_common_mode(tmp_path):
 @pytest.mark.parametrize("case, message", [
     ("no_such_run.log", "no such file"),
     ("run_log_twice.log", "2 lines print output_common_mode_v"),
-    ("run_log_not_a_number.log", "reads 'nope', not a number"),
+    ("run_log_not_a_number.log", "output_common_mode_v 'nope' is not a number"),
 ])
 def test_echo_reader_fails_on_a_missing_or_garbled_log(case, message):
     with pytest.raises(BreakdownError, match=message):
