@@ -16,12 +16,15 @@ XGP OUTP VSS cap_cmim w=8.16u l=8.16u
 XGN OUTN VSS cap_cmim w=8.16u l=8.16u
 .ends bench_adc_load_common
 
-* Reference current, 10 uA with 10 Mohm in parallel, from its own supply
+* Reference current, 10 uA from a PMOS mirror on its own supply
+* The mirror's output leaves saturation before the pin reaches VREF, so the
+* pin has a real compliance and cannot float far above VDD in power-down.
 * The 200 fF of the reference line keeps the pin from being a bare gate, on
 * which ngspice lost its time step at CLK edges.
 .subckt bench_iref IREF VREF
-I1 VREF IREF 10u
-R1 VREF IREF 10meg
+I1 GATE 0 10u
+XPD GATE GATE VREF VREF sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XPO IREF GATE VREF VREF sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 C1 VREF IREF 200f
 .ends bench_iref
 

@@ -10,6 +10,11 @@
 * L 0.3 since a minimum-length header leaked 0.3 uA at ff_hot, 400 um for about 10 mV at 1 mA
 XH VDDA ENB VDD VDD sg13_lv_pmos w=400u l=0.3u ng=40 as=98p ad=96p ps=440u pd=419u
 
+* Clamp IREF in power-down
+* Nothing sinks the reference current while VDDA is off, so the pin would float
+* far above VDD and the power-down operating point failed at ss_cold
+XIC IREF ENB VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * Take IREF into the low-voltage cascode mirror
 * NMOS unit 16/8 sets 10 uA at about 0.2 V of overdrive, cascode 4/0.5
 * PMOS unit 64/4 at W/L 16 leaves XIT room below GB at ss_cold

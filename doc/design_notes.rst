@@ -352,6 +352,15 @@ Operating point failed in power-down
    1 Tohm shunt on every node, set in the sign-off configuration, lets both
    converge and adds about 1 pA a node.
 
+Power-down operating point failed at ss_cold after the revision
+   With the larger bias units and the new auxiliary amplifiers, the system
+   and wake-up benches stopped in their initial operating point at ss_cold,
+   with trouble on the IREF node. Nothing sank the reference current while
+   VDDA was off, and the bench's reference was a current source into
+   10 Mohm, so the pin could float far above VDD. dawva_bias now clamps IREF
+   to VSS while ENB is high, and the benches take IREF from a PMOS mirror on
+   the reference supply, so the pin cannot rise above that supply.
+
 Time step lost at CLK edges
    With the wider mirrors in the auxiliary amplifiers, the system, wake-up
    and startup benches stopped with "timestep too small" at CLK edges, on
