@@ -48,8 +48,9 @@ Systematic gain error of the first circuit
    The first whole circuit read -0.38 dB at ss_cold and code 3 with
    mismatch off. The ``gain_parts`` bench of the studies configuration
    splits the gain at 1 MHz into factors that multiply to it exactly. It was
-   run on the first circuit from a checkout of that circuit, with the bench's
-   replica names and N = 8 edited to suit, and on the current circuit with
+   run on the first circuit from a checkout of commit 9df5f1d, with the
+   bench's replica names and N = 8 edited to suit, and on the current
+   circuit (commit d3dc157) with
    ``signoff sim studies/dawva_studies.toml gain_parts --corner ss_cold``.
 
    .. list-table::
@@ -107,9 +108,10 @@ Systematic gain error of the first circuit
 Mismatch breakdown
    ``make mismatch-breakdown`` reruns the 30 fixed seeds of the mismatch row
    at ss_cold with mismatch switched off outside one device group. It was run
-   on the first circuit, on the replica rearranged with the first auxiliary
-   amplifiers, and on the current circuit, and read as follows (gain sigma
-   in dB, then output common-mode sigma in mV). The "other" group holds the
+   on the first circuit (commit 9df5f1d), on the replica rearranged with the
+   first auxiliary amplifiers (the circuits of commit d82370c), and on the
+   current circuit (commit d3dc157), and read as follows (gain sigma in dB,
+   then output common-mode sigma in mV). The "other" group holds the
    tracking bias, the cascodes, the loads, the level shift, the bias block's
    remaining devices and the gain switches.
 
@@ -175,13 +177,17 @@ Mismatch breakdown
    is 34/3.6 um and the bias units are 16/8 um (NMOS) and 64/4 um (PMOS),
    all in low-voltage cascodes. The replica aux amplifiers have a 300 um2
    pair and 0.18 to 0.22 mV of offset sigma, and the main aux amplifiers
-   0.33 mV. The ac bench now reads a sigma of 0.113 dB, a mean of
-   -0.053 dB and a range of -0.333 to +0.126 dB over the 30 samples. What
-   is left comes from the replica devices' thresholds, the replica aux
-   amplifiers, and about 0.03 dB each from the comparison mirror, the I_REF
-   copies, the main aux amplifiers and the resistors. The output common mode
-   still spreads with a sigma of 33 mV, mostly from the CMFB and the
-   tracking bias, and stands on the pending list.
+   0.33 mV. What is left comes from the replica devices' thresholds, the
+   replica aux amplifiers, and about 0.03 dB each from the comparison
+   mirror, the I_REF copies, the main aux amplifiers and the resistors.
+
+   The current circuit's column ran on commit d3dc157. The IREF clamp and
+   the benches' PMOS-mirror reference came after it, and since they add
+   devices with mismatch they reshuffle every draw. The clean-clone sign-off
+   run on commit da9d6c1 reads a sigma of 0.100 dB, a mean of -0.002 dB and
+   a range of -0.193 to +0.263 dB over the 30 samples. The output common
+   mode there spreads from 0.500 to 0.667 V (sigma 39 mV), mostly from the
+   CMFB and the tracking bias, and stands on the pending list.
 
 Replica mirror output out of saturation at ff_hot
    A weak level-shift follower (1/10 um) was tried to lift X close to the

@@ -146,7 +146,7 @@ findings are the last three rows.
      - Serious
      - The systematic error was split into its causes and removed (see
        the design notes), and the mismatch sigma was taken down to about
-       0.11 dB with the breakdown run.
+       0.10 dB with the breakdown run.
      - ``gain_error`` at every code and corner, ``gain_error_mismatch``,
        the ``gain_parts`` bench and ``make mismatch-breakdown``
    * - With Rref = 20 kohm, N = 16 and one-unit replicas, a tracking load of

@@ -64,40 +64,48 @@ code is taken only after two successive samples of both pins agree.
 
 ## Results
 
-Every figure below comes from the sign-off run that `make test` starts,
-on the schematic with junction areas and estimated wire loads. No layout is
-drawn yet. The Run column names the testbench, and the Corner column names
-the worst corner of the three (tt, ss_cold and ff_hot) unless the
-specification sets one.
+Every figure below comes from one clean-clone run of `.ci/run`, which runs
+`make test`, on commit da9d6c1. All are on the schematic with junction
+areas and estimated wire loads, since no layout is drawn yet. The Run
+column names the testbench, and the Corner column names the worst corner
+of the three (tt, ss_cold and ff_hot) unless the specification sets one.
 
 | Row | Limit | Result | Corner | Run |
 |---|---|---|---|---|
-| function_typical | within 0.5 dB | -0.12 dB | tt | system |
-| function | within 0.5 dB | -0.40 dB | ss_cold | system |
-| gain_error | within 0.5 dB | -0.38 dB | ss_cold, code 3 | ac |
-| gain_error_mismatch | within 0.8 dB | -3.87 dB, missed | ss_cold, sample 12 | ac, 30 samples |
-| bandwidth | at least 5 MHz | 5.63 MHz | ss_cold, code 3 | ac |
-| thd | at most -46 dB | -53.9 dB | ff_hot | thd |
-| pm_aux | at least 55 deg | 60.4 deg | ff_hot, code 3 | loop_aux |
-| pm_replica | at least 55 deg | 91.6 deg | ss_cold, code 3 | loop_replica |
-| pm_cmfb | at least 55 deg | 62.7 deg | ff_hot, code 3 | loop_cmfb |
+| function_typical | within 0.5 dB | -0.07 dB | tt | system |
+| function | within 0.5 dB | -0.07 dB | ff_hot | system |
+| gain_error | within 0.5 dB | +0.08 dB | ss_cold, code 0 | ac |
+| gain_error_mismatch | within 0.8 dB | +0.26 dB, sigma 0.10 dB | ss_cold, sample 30 | ac, 30 samples |
+| bandwidth | at least 5 MHz | 5.87 MHz | ss_cold, code 3 | ac |
+| thd | at most -46 dB | -61.4 dB | ss_cold | thd |
+| pm_aux | at least 55 deg | 62.9 deg | ff_hot, code 3 | loop_aux |
+| pm_replica | at least 55 deg | 80.2 deg | ss_cold, code 0 | loop_replica |
+| pm_cmfb | at least 55 deg | 79.5 deg | tt, code 2 | loop_cmfb |
 | wakeup | at most 5 us | 3.00 us | ss_cold | wakeup |
 | startup | at most 5 us | 3.00 us | ss_cold | startup |
-| powerdown_current | at most 1 uA | 0.46 uA | ff_hot | powerdown |
-| active_power | at most 1.4 mW | 1.18 mW | tt | thd |
-| noise_stretch | at most 20 nV/rtHz | 232 nV/rtHz, missed | ss_cold | noise |
+| powerdown_current | at most 1 uA | 0.47 uA | ff_hot | powerdown |
+| active_power | at most 1.4 mW | 1.17 mW | tt | thd |
+| noise_stretch | at most 20 nV/rtHz | 91 nV/rtHz, missed | ss_cold | noise |
 | model_agreement | within 0.25 dB | not built | | |
 
-The mismatch row is missed by far. The offsets of the replica's auxiliary
-amplifiers enter the replica's current difference about 39 times, and the
-next step is offset cancellation or a new replica arrangement. The noise
-figure is a stretch goal and gates nothing, and the main auxiliary
-amplifiers give most of it. The output common mode, which the ac bench
-prints, sits 9 mV above VOCM at tt, 50 mV above it at ss_cold and 21 mV
-below it at ff_hot, because the CMFB's loop gain at 1 kHz, which loop_cmfb
-prints, is below 30 dB. The sequencer's Icarus benches and its OpenROAD
-flow pass with no failed check, no flow violation and positive setup and
-hold slack. `signoff/pending` lists every open item with its reason.
+The run took 31 minutes on 8 cores, 29 of them in the specification
+step. Its CPU time was not measured.
+
+The gain under mismatch now holds with margin. Over the 30 samples at
+ss_cold the 12 dB gain error has a mean of -0.002 dB and a sigma of
+0.10 dB. The replica's gate step is 200 mV, and the auxiliary amplifiers'
+offsets are about 0.2 mV (replica) and 0.33 mV (main). Every code lies
+within 0.08 dB of its nominal gain at the three corners. The ac bench also
+prints replica A's VDS over its saturation voltage, 0.28 at ss_cold, 0.31
+at tt and 0.37 at ff_hot.
+
+The output common mode, which the ac bench prints, sits 32 mV above VOCM
+at tt and ss_cold and 53 mV above it at ff_hot, and spreads with a sigma of
+39 mV over the mismatch samples, because the CMFB's transconductance is too
+low. The noise figure is a stretch goal and gates nothing. The sequencer's
+Icarus benches and its OpenROAD flow pass with no failed check, no flow
+violation and positive setup and hold slack. `signoff/pending` lists every
+open item with its reason.
 
 ## Setting up
 
@@ -119,3 +127,14 @@ Run the tests and the whole sign-off:
 `make logic` runs the sequencer's Icarus benches on their own. The list of
 what is still open is `signoff/pending`, which `make test` prints before the
 sign-off starts.
+
+Two studies run outside CI. `make mismatch-breakdown` reruns the 30 seeds
+of the 12 dB mismatch row with mismatch switched on in one device group at
+a time and prints each group's mean and sigma (about 6 minutes on 4 cores).
+The configuration `studies/dawva_studies.toml` adds the `gain_parts` bench,
+which splits the gain at 1 MHz into its factors, the crossing corners of
+the specification's ranges, and mismatch runs of the short benches at
+ss_cold:
+
+    signoff sim studies/dawva_studies.toml gain_parts --corner ss_cold
+    signoff sim studies/dawva_studies.toml loop_aux loop_replica loop_cmfb thd --corner ss_cold --samples 30
