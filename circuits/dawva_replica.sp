@@ -36,7 +36,7 @@ XRA7 RA6 RA7 VSS rppd w=1u l=4.593u
 XRA8 RA7 GA VSS rppd w=1u l=4.593u
 
 * Drive I_REF through Rref
-* Bias units, PMOS 64/4 and NMOS 16/8, large for 0.2% copies
+* Bias units, PMOS 64/4 and NMOS 16/8
 XIT NIT VBP VDDA VDDA sg13_lv_pmos w=64u l=4u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
 * Cascode at the load cascodes' current density, so XIT sees the drain voltage of XIX and the bias diode
 XITC GB VBPC NIT VDDA sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
@@ -54,7 +54,7 @@ XKA VBC CGA DA VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XKB X CGB DB VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Comparison mirror, low-voltage cascode
-* 34/3.6 at about 0.25 V of overdrive, 122 um2 each for 0.2% at its gm/I
+* 34/3.6 at about 0.25 V of overdrive, 122 um2 each for about 0.3% of copy error
 XPA PA VBC VDDA VDDA sg13_lv_pmos w=34u l=3.6u ng=2 as=11.56p ad=6.46p ps=69.36u pd=34.76u
 XQA VBC VBPC PA VDDA sg13_lv_pmos w=34u l=0.5u ng=2 as=11.56p ad=6.46p ps=69.36u pd=34.76u
 XPX PX VBC VDDA VDDA sg13_lv_pmos w=34u l=3.6u ng=2 as=11.56p ad=6.46p ps=69.36u pd=34.76u

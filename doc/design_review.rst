@@ -33,8 +33,9 @@ shows the fix, or says that none does yet.
      - Serious
      - Replica devices of two units each at first. The first circuit still
        missed the row by far, and the revision below took the gate step to
-       200 mV with one-unit replica devices, sized the comparison mirror and
-       the I_REF copies for 0.2% and cut the aux amplifiers' offsets.
+       200 mV with one-unit replica devices, enlarged and cascoded the
+       comparison mirror and the I_REF copies, and cut the aux amplifiers'
+       offsets.
      - ``gain_error_mismatch``
    * - A CMFB that drives the whole load crosses over in the GHz range, and
        one weak enough to be stable cannot absorb the spread of the branch
