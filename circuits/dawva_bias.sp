@@ -16,7 +16,7 @@ XH VDDA ENB VDD VDD sg13_lv_pmos w=400u l=0.3u ng=40 as=98p ad=96p ps=440u pd=41
 XIC IREF ENB VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Take IREF into the low-voltage cascode mirror
-* NMOS unit 16/8 sets 10 uA at about 0.2 V of overdrive, cascode 4/0.5
+* NMOS unit 16/8 at W/L 2, cascode 4/0.5
 * PMOS unit 64/4 at W/L 16 leaves XIT room below GB at ss_cold
 * Both units are large, since every I_REF copy in the replica enters the gain one to one
 XNC0 IREF VBNC NR0 VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u

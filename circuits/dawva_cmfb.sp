@@ -29,7 +29,7 @@ XP2 D2 D2 VDDA VDDA sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * Turn the M side into VBT
 XP3 VBT D1 VDDA VDDA sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-* Cascode the diode as the trim sinks are, since at L 0.5 a bare diode set the 8 to 1 ratio near 7
+* Cascode the diode as the trim sinks are, since at L 0.5 a bare diode set the trim ratio about 12% low
 XN3C VBT VBNC NB VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Short L keeps the VBT pole above 150 MHz
 XN3 NB VBT VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -55,7 +55,7 @@ XLP LP VBL VDDA VDDA sg13_lv_pmos w=640u l=1u ng=32 as=127.6p ad=121.6p ps=692.8
 XLN LN VBL VDDA VDDA sg13_lv_pmos w=640u l=1u ng=32 as=127.6p ad=121.6p ps=692.8u pd=652.2u
 
 * Load cascodes
-* Wide so 0.2 V holds them at 440 uA
+* L 1 for output resistance, as wide as the loads
 XKP OUTN VBPC LP VDDA sg13_lv_pmos w=640u l=1u ng=32 as=127.6p ad=121.6p ps=692.8u pd=652.2u
 XKN OUTP VBPC LN VDDA sg13_lv_pmos w=640u l=1u ng=32 as=127.6p ad=121.6p ps=692.8u pd=652.2u
 

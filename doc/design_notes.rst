@@ -251,7 +251,8 @@ Main auxiliary amplifier gain held near 58 dB by the NMOS devices
    voltage of only 1 to 5 V. The common-gate devices multiplied the
    folding-node resistance only about 25 times. The folding sinks now have
    their own short, wide NMOS cascodes, biased from two rppd taps in the
-   IBIAS leg, and the amplifier reads 61.7 to 63.2 dB at tt, ss_cold and
+   IBIAS leg. An in-place measurement of v(CG)/v(D) at 10 kHz, from a
+   deck that is not committed, reads 61.7 to 63.2 dB at tt, ss_cold and
    ff_hot.
 
 Folding nodes too high for the input pair at ff_hot
