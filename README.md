@@ -94,7 +94,8 @@ step. Its CPU time was not measured.
 The gain under mismatch now holds with margin. Over the 30 samples at
 ss_cold the 12 dB gain error has a mean of -0.002 dB and a sigma of
 0.10 dB. The replica's gate step is 200 mV, and the auxiliary amplifiers'
-offsets are about 0.2 mV (replica) and 0.33 mV (main). Every code lies
+offset sigmas, from their own 30-sample runs while they were designed, are
+about 0.2 mV (replica) and 0.33 mV (main). Every code lies
 within 0.08 dB of its nominal gain at the three corners. The ac bench also
 prints replica A's VDS over its saturation voltage, 0.28 at ss_cold, 0.31
 at tt and 0.37 at ff_hot.
