@@ -4,8 +4,11 @@ PYTHON ?= python3
 CONFIG := signoff/dawva.toml
 CTRL := build/ctrl/dawva_ctrl.sp
 J ?= 4
+STUDIES := studies/dawva_studies.toml
+CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_low,ss_cold_passive_bcs,ff_hot_passive_wcs,tt_passive_wcs,tt_passive_bcs
+CROSSING_BENCHES := ac loop_aux loop_replica loop_cmfb thd powerdown
 
-.PHONY: all ctrl logic test pytest signoff mismatch-breakdown clean
+.PHONY: all ctrl logic test pytest signoff mismatch-breakdown crossings clean
 
 # Run the whole macro at typical
 all: $(CTRL)
@@ -35,6 +38,10 @@ signoff: $(CTRL)
 # Break the mismatch row's sigma down by device group, outside CI
 mismatch-breakdown:
 	$(PYTHON) scripts/mismatch_breakdown.py --jobs $(J)
+
+# Run each block's shortest bench at the crossings of the ranges, outside CI
+crossings: $(CTRL)
+	signoff sim $(STUDIES) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(J) --out build/crossings
 
 clean:
 	rm -rf build
