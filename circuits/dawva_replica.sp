@@ -80,13 +80,22 @@ XRF VDSREF VSS VSS rppd w=1u l=62u
 XPT PT VBC VDDA VDDA sg13_lv_pmos w=17u l=3.6u as=5.78p ad=5.78p ps=34.68u pd=34.68u
 XQT NT VBPC PT VDDA sg13_lv_pmos w=17u l=0.5u as=5.78p ad=5.78p ps=34.68u pd=34.68u
 * Three eighths of I_REF, so with the half copy of I_A the loads get 16 I_A + 12 I_REF
-XIR NIR VBP VDDA VDDA sg13_lv_pmos w=24u l=4u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+* Three stacks of two 16 um fingers, since narrower fingers than XIX's put the copy 2% high
+XIR1 NIR1 VBP VDDA VDDA sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XIR2 NIR VBP NIR1 VDDA sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XIR3 NIR3 VBP VDDA VDDA sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XIR4 NIR VBP NIR3 VDDA sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XIR5 NIR5 VBP VDDA VDDA sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XIR6 NIR VBP NIR5 VDDA sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XIRC NT VBPC NIR VDDA sg13_lv_pmos w=7.5u l=1u as=2.55p ad=2.55p ps=15.68u pd=15.68u
-* Same unit and cascode as the bias block's NMOS mirror
-XNTC NT VBNC NTS VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XNT NTS NT VSS VSS sg13_lv_nmos w=16u l=8u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XNLC VBL VBNC NLS VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XNL NLS NT VSS VSS sg13_lv_nmos w=16u l=8u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* Turn the sum round
+* W/L 0.5 lifts NT to about 0.53 V, so the diode's cascode stays saturated
+* under VBNC. With the bias block's 16/8 unit it sat in triode and the copy
+* read 1 to 2% high.
+XNTC NT VBNC NTS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNT NTS NT VSS VSS sg13_lv_nmos w=8u l=16u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XNLC VBL VBNC NLS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNL NLS NT VSS VSS sg13_lv_nmos w=8u l=16u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * One thirty-second of each tracking load and its cascode, so both see the same drain voltage
 XDL PDL VBL VDDA VDDA sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XDLC VBL VBPC PDL VDDA sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
