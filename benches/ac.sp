@@ -2,8 +2,9 @@ DAWVA ac bench
 
 * Gain at 1 MHz for the code in gain_code, -3 dB bandwidth, and the
 * on-resistance of the closed gain switch from a separate load at 0.55 V.
-* At the operating point it prints the output common mode and replica A's
-* VDS over its saturation voltage.
+* At the operating point it prints the output common mode, its distance from
+* VOCM, the CMFB pair's share of its tail on the M side, and replica A's VDS
+* over its saturation voltage.
 .param gain_code=3
 .include circuits/dawva_core.sp
 .include benches/parts.sp
@@ -35,7 +36,7 @@ iprobe probep proben dc 100u
 xprobe probep proben vocm s0 s1 s2 0 dawva_load
 
 .control
-save code outp outn inp inn xprobe.ap xprobe.an xprobe.bp xprobe.bn xprobe.cp xprobe.cn
+save code vocm outp outn inp inn xprobe.ap xprobe.an xprobe.bp xprobe.bn xprobe.cp xprobe.cn
 op
 let code = v(code)
 let nominal_db = 4 * code
@@ -43,7 +44,17 @@ set nominal = "$&nominal_db"
 
 * Print the output common mode
 let output_common_mode = (v(outp) + v(outn)) / 2
+let output_common_mode_error = (output_common_mode - v(vocm)) * 1e3
 echo "output_common_mode_v = $&output_common_mode"
+echo "output_common_mode_error_mv = $&output_common_mode_error"
+
+* Print how much of the CMFB's range is in use
+* The share is 0.5 when the trim sinks carry their balance current, and 0 or 1
+* when the CMFB has run out of range.
+let cmfb_m_current = @n.xdut.xcm.xd1.nsg13_lv_nmos[ids]
+let cmfb_vocm_current = @n.xdut.xcm.xd2.nsg13_lv_nmos[ids]
+let cmfb_share = cmfb_m_current / (cmfb_m_current + cmfb_vocm_current)
+echo "cmfb_m_share = $&cmfb_share"
 
 * Print replica A's triode margin
 let replica_a_margin = @n.xdut.xrep.xta.nsg13_lv_nmos[vds] / @n.xdut.xrep.xta.nsg13_lv_nmos[vdss]
