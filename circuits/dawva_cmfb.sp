@@ -17,8 +17,8 @@ XT2 S IBIAS VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Input pair
 * Wide for weak inversion, where gm/I is highest
-XD1 D1 M S VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XD2 D2 VOCM S VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+XD1 D1 M S VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+XD2 D2 VOCM S VSS sg13_lv_nmos w=14u l=1u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 
 * Diode loads
 * L 0.5 keeps the D1 pole far above the crossover near 40 MHz. At 8/1 um the
