@@ -1,8 +1,8 @@
 DAWVA loop_cmfb bench
 
 * Tian's method at VBT, between the CMFB diode (VBT) and the trim sinks
-* (VBT_LOOP). The output common-mode node is the dominant pole and VBT the
-* second, so a larger common-mode load slows the loop and adds margin.
+* (VBT_LOOP). The output common-mode node is the dominant pole, so a larger
+* common-mode load slows the loop and adds margin.
 * Two macros run side by side, one with 2 pF across its outputs and one
 * with 4 pF from each output to VOCM, and each prints its pm_deg and its
 * loop gain at 1 kHz.
