@@ -5,7 +5,8 @@
 * trim sinks at the load cascode sources, so a high M sinks more load current.
 * At balance VBT carries 10 uA and each trim sink 40 uA, the 4 I_REF that the
 * tracking loads carry above the main branch. The pair has no degeneration,
-* so each trim sink moves by about 0.4 mS times the error at M.
+* so each trim sink moves by 0.35 to 0.37 mS times the error at M, against
+* 0.13 mS with the 20 kohm degeneration that the pair first had.
 .subckt dawva_cmfb M VOCM VBT IBIAS VBNC VDDA VSS
 
 * Take the bias current
