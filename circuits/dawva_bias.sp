@@ -28,8 +28,16 @@ XP1 VBNC VBP VDDA VDDA sg13_lv_pmos w=64u l=4u ng=4 as=16.96p ad=12.16p ps=98.12
 XNCD VBNC VBNC VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Start the cascode line
-* VBNC and VBP need each other, so a weak always-on PMOS lifts VBNC off zero
-XSU VBNC VSS VDDA VDDA sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* VBNC and VBP need each other, so the weak PMOS XSU lifts VBNC off zero
+* while its gate SUG is low. XSS, a quarter of a bias unit on VBP, then
+* sources 2.5 uA into SUG against the weak pull-down XSD1 XSD2, which lifts
+* SUG to VDDA and turns XSU off once the PMOS line runs.
+XSU VBNC SUG VDDA VDDA sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* One 16 um finger of the 64/4 unit, 2.5 uA
+XSS SUG VBP VDDA VDDA sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* Two 0.3/20 in series sink 0.9 uA at ss_cold to 1.4 uA at ff_hot, below XSS
+XSD1 SUG VDDA NSD VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSD2 NSD VDDA VSS VSS sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Make the PMOS line
 XNC2 VBP VBNC NR2 VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -52,6 +60,17 @@ XPA4 IBA4 VBP VDDA VDDA sg13_lv_pmos w=64u l=4u ng=4 as=16.96p ad=12.16p ps=98.1
 XPCM IBC VBP VDDA VDDA sg13_lv_pmos w=64u l=4u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
 
 * Reset the outputs
-* Shorts OUTP to OUTN while RST is asserted during wake-up
-XRS OUTP RST OUTN VSS sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+* A transmission gate shorts OUTP to OUTN while RST is asserted during
+* wake-up. Near the 0.55 V common mode the NMOS has only VDD - 0.55 V of
+* gate drive, and L 0.3 has the lowest threshold there, so 120 um gives
+* about 110 ohm at ss_cold, 2% of the 12 dB load. While the loads start,
+* the outputs rise to about 0.78 V at ss_cold, where the NMOS alone let
+* 36 mV through, so the PMOS holds the short there.
+XRS OUTP RST OUTN VSS sg13_lv_nmos w=120u l=0.3u ng=12 as=25.8p ad=22.8p ps=145.16u pd=124.56u
+XRSP OUTP RSTB OUTN VDDA sg13_lv_pmos w=40u l=0.3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+
+* Invert RST for the PMOS
+* On VDDA, so that it draws nothing in power-down
+XRIN RSTB RST VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRIP RSTB RST VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends dawva_bias
