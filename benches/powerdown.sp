@@ -2,7 +2,8 @@ DAWVA powerdown bench
 
 * PD stays high while CLK runs at 20 MHz. The supply current is averaged
 * over the last 2 us of a transient, since an operating point would leave
-* the sequencer's latches undecided.
+* the sequencer's latches undecided. measure.nodes then prints the highest
+* voltage that any pin or internal node reached over the run.
 .include build/ctrl/dawva_ctrl.sp
 .include circuits/dawva_core.sp
 .include circuits/dawva.sp
@@ -32,10 +33,13 @@ xdut inp inn outp outn g1 g0 pd clk ready iref vocm vdd 0 dawva
 xadc outp outn 0 bench_adc_load
 
 .control
-save vdd#branch
+save all
 tran 1n 3u 0 1n
 meas tran idd avg i(vdd) from=1u to=3u
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"
+
+* Write each node's highest voltage over the run for measure.nodes
+print vecmax(all) > powerdown_nodes.txt
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Tests of the THD, gain and settling measurements."""
+"""Tests of the THD, gain, settling and node voltage measurements."""
 
 import math
 import os
@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from measure.gain import window_gain_db
+from measure.nodes import highest_node, node_maxima
 from measure.settle import settling
 from measure.thd import harmonic_amplitudes, thd_db
 from measure.waveform import MeasureError, read_record
@@ -374,6 +375,48 @@ def test_gain_command_fails_when_nominals_do_not_match_windows(tmp_path):
     assert " = " not in result.stdout
 
 
+# Highest node voltage
+
+def test_nodes_leave_out_time_and_branch_currents():
+    maxima = node_maxima(CASES / "node_maxima.txt")
+    assert "time" not in maxima
+    assert "vdd#branch" not in maxima
+    assert highest_node(maxima) == ("xdut.xcore.xbias.xp0.nsg13_lv_pmos#di", 1.35)
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")],
+                         ids=["highest_last", "highest_first"])
+def test_nodes_pick_the_highest_of_unequal_nodes_in_either_order(order):
+    values = {"low": 0.41, "high": 1.42}
+    maxima = {name: values[name] for name in order}
+    assert highest_node(maxima) == ("high", 1.42)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("empty.txt", "no node voltage"),
+    ("node_maxima_branches.txt", "no node voltage"),
+    ("node_maxima_garbled.txt", "line 2 is not a line of print vecmax"),
+    ("node_maxima_nan.txt", "NaN"),
+    ("garbled.txt", "line 1 is not a line of print vecmax"),
+    ("no_such_record.txt", "no such file"),
+])
+def test_nodes_reject_bad_input(case, message):
+    with pytest.raises(MeasureError, match=message):
+        node_maxima(CASES / case)
+
+
+def test_nodes_command_reads_ngspice_print_of_vecmax(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is needed to write this record"
+    shutil.copy(CASES / "node_peak.sp", tmp_path)
+    simulation = subprocess.run(["ngspice", "-b", "node_peak.sp"], cwd=tmp_path,
+                                capture_output=True, text=True, timeout=60)
+    assert simulation.returncode == 0, simulation.stdout + simulation.stderr
+    result = run_command("measure.nodes", "--file", "node_peak.txt", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["max_node_v"] == pytest.approx(1.5, rel=1e-6)
+    assert "highest node: high" in result.stdout.splitlines()
+
+
 # Command-line failures
 
 @pytest.mark.parametrize("module, arguments", [
@@ -382,7 +425,9 @@ def test_gain_command_fails_when_nominals_do_not_match_windows(tmp_path):
     ("measure.settle", ["--file", "cut_row.txt", "--t0", "0", "--signal", "vout"]),
     ("measure.settle", ["--file", "garbled.txt", "--t0", "0", "--file", "cut_row.txt",
                         "--signal", "vout"]),
-], ids=["thd_missing_file", "thd_garbled_file", "settle_cut_row", "settle_file_without_t0"])
+    ("measure.nodes", ["--file", "node_maxima_garbled.txt"]),
+], ids=["thd_missing_file", "thd_garbled_file", "settle_cut_row", "settle_file_without_t0",
+        "nodes_garbled_file"])
 def test_command_exits_non_zero_and_prints_no_figure_on_bad_input(module, arguments):
     result = run_command(module, *arguments, folder=CASES)
     assert result.returncode != 0
