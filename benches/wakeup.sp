@@ -5,7 +5,8 @@ DAWVA wakeup bench
 * 2 pF across its outputs and one with 4 pF from each output to VOCM, and
 * each core writes its own record for measure.settle. The sequencer is
 * shared so that its transistors are simulated once, and its outputs carry
-* the pins of both cores.
+* the pins of both cores. The run stops at 6.25 us, which leaves
+* measure.settle its 1 us hold after a settling time of up to 5 us.
 .include build/ctrl/dawva_ctrl.sp
 .include circuits/dawva_core.sp
 .include benches/parts.sp
@@ -47,11 +48,29 @@ xdut2 inp2 inn2 outp2 outn2 vocm iref2 enb rst s0 s1 s2 vdd 0
 xadc2 outp2 outn2 vocm 0 bench_adc_load_common
 
 .control
-save outp1 outn1 outp2 outn2 ready
-tran 5n 6.5u 0 5n
+* Take the operating point from a 10 us transient in 10 ns steps alone
+* Gmin and source stepping fail with the macro powered down, and ngspice's
+* own transient fallback in 100 ns steps failed at ss_cold.
+optran 0 0 0 10n 10u 0
+
+save outp1 outn1 outp2 outn2 ready rst
+tran 5n 6.25u 0 5n
 meas tran ready_rise when v(ready)=0.6 rise=1
 let ready_us = ready_rise * 1e6
 echo "ready_us = $&ready_us"
+
+* Find the largest output across the reset switch
+* The window starts 1 us after PD falls and ends when RST falls
+meas tran reset_end when v(rst)=0.6 fall=1
+let reset_window = (time ge 1.2125e-6) and (time le reset_end)
+let reset_vout_mv = vecmax(abs(v(outp1) - v(outn1)) * reset_window) * 1e3
+let reset_common_mv = vecmax(abs(v(outp2) - v(outn2)) * reset_window) * 1e3
+if reset_common_mv > reset_vout_mv
+  let reset_vout_mv = reset_common_mv
+end
+echo "reset_vout_mv = $&reset_vout_mv"
+
+* Write the records
 set wr_singlescale
 set wr_vecnames
 let vout = v(outp1) - v(outn1)
