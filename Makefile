@@ -5,7 +5,7 @@ CONFIG := signoff/dawva.toml
 CTRL := build/ctrl/dawva_ctrl.sp
 J ?= 4
 
-.PHONY: all ctrl logic test pytest signoff mismatch-breakdown clean
+.PHONY: all ctrl logic test pytest signoff mismatch-breakdown wakeup-mismatch clean
 
 # Run the whole macro at typical
 all: $(CTRL)
@@ -35,6 +35,10 @@ signoff: $(CTRL)
 # Break the mismatch row's sigma down by device group, outside CI
 mismatch-breakdown:
 	$(PYTHON) scripts/mismatch_breakdown.py --jobs $(J)
+
+# Run the wake-up bench over the 30 mismatch samples at ss_cold, outside CI
+wakeup-mismatch: $(CTRL)
+	signoff sim $(CONFIG) wakeup --corner ss_cold --samples 30 -j 2 --out build/wakeup_mismatch
 
 clean:
 	rm -rf build
