@@ -110,11 +110,11 @@ let vout = v(outp5) - v(outn5)
 wrdata startup_outputs_high.txt vout
 
 * Load and run the supply start
-* Take its operating point from a 10 us transient in 10 ns steps alone,
-* as in the wakeup bench, since the macro starts powered down
+* Fall back on a transient in 10 ns steps for its operating point, as in
+* the wakeup bench
 alterparam part=2
 reset
-optran 0 0 0 10n 10u 0
+optran 1 1 1 10n 10u 0
 save outp1 outn1 xdut1.en xdut1.vdsref @n.xdut1.xcore.xbias.xp0.nsg13_lv_pmos[ids]
 tran 5n 7.5u 0 5n
 

@@ -38,10 +38,11 @@ xdut inp inn outp outn g1 g0 pd clk ready iref vocm vdd 0 dawva
 xadc outp outn 0 bench_adc_load
 
 .control
-* Take the operating point from a 10 us transient in 10 ns steps alone
-* Gmin and source stepping fail with the macro powered down, and ngspice's
-* own transient fallback in 100 ns steps failed at ss_cold.
-optran 0 0 0 10n 10u 0
+* Fall back on a 10 us transient in 10 ns steps for the operating point
+* Gmin and source stepping fail at tt and ss_cold with the macro powered
+* down, and the default fallback in 100 ns steps then failed at ss_cold.
+* A transient alone failed at ff_hot, where gmin stepping converges.
+optran 1 1 1 10n 10u 0
 
 save inp inn outp outn ready
 tran 1n 9.5u 0 1n

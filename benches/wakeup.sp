@@ -48,10 +48,11 @@ xdut2 inp2 inn2 outp2 outn2 vocm iref2 enb rst s0 s1 s2 vdd 0
 xadc2 outp2 outn2 vocm 0 bench_adc_load_common
 
 .control
-* Take the operating point from a 10 us transient in 10 ns steps alone
-* Gmin and source stepping fail with the macro powered down, and ngspice's
-* own transient fallback in 100 ns steps failed at ss_cold.
-optran 0 0 0 10n 10u 0
+* Fall back on a 10 us transient in 10 ns steps for the operating point
+* Gmin and source stepping fail at tt and ss_cold with the macro powered
+* down, and the default fallback in 100 ns steps then failed at ss_cold.
+* A transient alone failed at ff_hot, where gmin stepping converges.
+optran 1 1 1 10n 10u 0
 
 save outp1 outn1 outp2 outn2 ready rst
 tran 5n 6.25u 0 5n
