@@ -10,7 +10,7 @@ from measure.waveform import MeasureError, print_figure, report, resolve_path, r
 PROGRAM = "measure.nodes"
 
 # ngspice's "print vecmax(all)" writes one line for each vector
-LINE = re.compile(r"^-\((?P<name>[^()\s]+)\) = (?P<value>\S+)$")
+LINE = re.compile(r"^-\((?P<name>\S+)\) = (?P<value>\S+)$")
 
 
 def node_maxima(path):
@@ -27,7 +27,7 @@ def node_maxima(path):
     except OSError as error:
         raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
 
-    # Parse the lines, leaving out the time scale and the branch currents
+    # Parse the lines, leaving out the time scale and the branch currents and flows
     maxima = {}
     for number, line in enumerate(lines, start=1):
         if not line.strip():
@@ -42,7 +42,7 @@ def node_maxima(path):
         if not math.isfinite(value):
             raise MeasureError(f"{path}: line {number} holds NaN or infinity")
         name = match["name"]
-        if name == "time" or name.endswith("#branch"):
+        if name == "time" or name.endswith("#branch") or "#flow(" in name:
             continue
         maxima[name] = value
     if not maxima:

@@ -381,6 +381,7 @@ def test_nodes_leave_out_time_and_branch_currents():
     maxima = node_maxima(CASES / "node_maxima.txt")
     assert "time" not in maxima
     assert "vdd#branch" not in maxima
+    assert "n.xdut.xcore.xaa.xrz.nr1#flow(b_re1)" not in maxima
     assert highest_node(maxima) == ("xdut.xcore.xbias.xp0.nsg13_lv_pmos#di", 1.35)
 
 
