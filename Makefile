@@ -8,7 +8,7 @@ STUDIES := studies/dawva_studies.toml
 CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_low,ss_cold_passive_bcs,ff_hot_passive_wcs,tt_passive_wcs,tt_passive_bcs
 CROSSING_BENCHES := ac loop_aux loop_replica loop_cmfb thd powerdown
 
-.PHONY: all ctrl logic test pytest signoff mismatch-breakdown crossings clean
+.PHONY: all ctrl logic test pytest signoff mismatch-breakdown wakeup-mismatch crossings clean
 
 # Run the whole macro at typical
 all: $(CTRL)
@@ -38,6 +38,10 @@ signoff: $(CTRL)
 # Break the mismatch row's sigma down by device group, outside CI
 mismatch-breakdown:
 	$(PYTHON) scripts/mismatch_breakdown.py --jobs $(J)
+
+# Run the wake-up bench over the 30 mismatch samples at ss_cold, outside CI
+wakeup-mismatch: $(CTRL)
+	signoff sim $(CONFIG) wakeup --corner ss_cold --samples 30 -j $(J) --out build/wakeup_mismatch
 
 # Run each block's shortest bench at the crossings of the ranges, outside CI
 crossings: $(CTRL)

@@ -38,6 +38,12 @@ xdut inp inn outp outn g1 g0 pd clk ready iref vocm vdd 0 dawva
 xadc outp outn 0 bench_adc_load
 
 .control
+* Fall back on a 10 us transient in 10 ns steps for the operating point
+* Gmin and source stepping fail at tt and ss_cold with the macro powered
+* down, and the default fallback in 100 ns steps then failed at ss_cold.
+* A transient alone failed at ff_hot, where gmin stepping converges.
+optran 1 1 1 10n 10u 0
+
 save inp inn outp outn ready
 tran 1n 9.5u 0 1n
 meas tran ready_rise when v(ready)=0.6 rise=1
