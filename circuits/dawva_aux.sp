@@ -6,6 +6,12 @@
 * gain near 58 dB. IBIAS flows through a long diode and two rppd taps, which
 * set the sink gate (NR), the sink cascode gate (NK) and the common-gate
 * gate (IBIAS). Without IBIAS every branch is off.
+*
+* Its input noise reaches the macro input about 3.5 times larger, through
+* the triode devices' (Vov - VDS)/VDS. The mirror pole lies below 1 MHz, so
+* common-mode current at the folding nodes reaches OUT almost in full. The
+* tail's bias leg is filtered for that reason, and the pair takes the
+* current that is left in the power budget.
 .subckt dawva_aux VP VM OUT IBIAS VDD VSS
 
 * Reference diode, 10 uA
@@ -18,23 +24,33 @@ XRB NR NR VSS VSS sg13_lv_nmos w=19.5u l=12u ng=2 as=6.63p ad=4.68p ps=40.4u pd=
 XR1 NK NR VSS rppd w=0.5u l=29u
 XR2 IBIAS NK VSS rppd w=0.5u l=25u
 
-* Tail bias leg, 1.4 uA
-XTS TB NR VSS VSS sg13_lv_nmos w=3.2u l=12u as=1.09p ad=1.09p ps=7.08u pd=7.08u
+* Tail bias leg, 2.2 uA
+XTS TB NR VSS VSS sg13_lv_nmos w=4.8u l=12u as=1.63p ad=1.63p ps=10.3u pd=10.3u
 * L 4 for low gm/I, since tail noise reaches the output above the mirror pole
-XTD TB TB VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTD TB TB VDD VDD sg13_lv_pmos w=3u l=4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* Tail, 25 uA, 20 times the bias leg's width
-XTL S TB VDD VDD sg13_lv_pmos w=40u l=4u ng=4 as=11.6p ad=9.6p ps=62.3u pd=41.9u
+* Filter the tail gate
+* The tail copies the leg's noise current 17 times over, and unfiltered the
+* leg made a sixth of the macro's noise power. 7.3 pF against the diode puts
+* a pole near 0.35 MHz. The cap sits to VSS, so at power-up TB starts low and
+* the diode charges it fast.
+XFT VSS TB VSS VSS sg13_lv_nmos w=25u l=25u ng=2 as=8.5p ad=6p ps=51.4u pd=26u
 
-* Input pair, 13 uA each
-* 160 um2 a device for 0.25 mV of pair offset, L 1 for gm/I near 24
+* Tail, 37 uA, 17.3 times the bias leg's width
+XTL S TB VDD VDD sg13_lv_pmos w=52u l=4u ng=4 as=15.1p ad=12.5p ps=80.3u pd=53.9u
+
+* Input pair, 18.6 uA each
+* 160 um2 a device for 0.25 mV of pair offset, L 1 for gm/I near 22. The
+* pair carries half the macro's noise, so it takes most of the current.
 XIP FP VP S VDD sg13_lv_pmos w=160u l=1u ng=16 as=40.4p ad=38.4p ps=188u pd=168u
 XIM FM VM S VDD sg13_lv_pmos w=160u l=1u ng=16 as=40.4p ad=38.4p ps=188u pd=168u
 
-* Folding sinks, 18 uA each, 1.85 times the reference
-* Same L as the diode, 324 um2 and gm/I near 10 for offset and noise
-XSP KP NR VSS VSS sg13_lv_nmos w=36u l=12u ng=4 as=10.4p ad=8.64p ps=56.3u pd=37.9u
-XSM KM NR VSS VSS sg13_lv_nmos w=36u l=12u ng=4 as=10.4p ad=8.64p ps=56.3u pd=37.9u
+* Folding sinks, 24 uA each, 2.4 times the reference
+* Same L as the diode, 540 um2 and gm/I near 10 for offset and noise. The
+* width leaves the common-gate devices 4.2 uA at ff_hot, where the tail
+* grows faster than the sinks.
+XSP KP NR VSS VSS sg13_lv_nmos w=45u l=12u ng=4 as=13.1p ad=10.8p ps=69.8u pd=46.9u
+XSM KM NR VSS VSS sg13_lv_nmos w=45u l=12u ng=4 as=13.1p ad=10.8p ps=69.8u pd=46.9u
 
 * Sink cascodes
 * Wide and short, since only about 0.1 V is left to them below the folding
@@ -43,7 +59,7 @@ XSM KM NR VSS VSS sg13_lv_nmos w=36u l=12u ng=4 as=10.4p ad=8.64p ps=56.3u pd=37
 XKP FP NK KP VSS sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=5.76p ps=49.4u pd=25u
 XKM FM NK KM VSS sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=5.76p ps=49.4u pd=25u
 
-* Common-gate devices, 5 uA each
+* Common-gate devices, 5.5 uA each
 * Small, since the folding nodes already carry the wide pair's drains
 XCP D IBIAS FP VSS sg13_lv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 XCM OUT IBIAS FM VSS sg13_lv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
@@ -57,6 +73,7 @@ XMD D D VDD VDD sg13_lv_pmos w=32u l=8u ng=4 as=9.28p ad=7.68p ps=50.3u pd=33.9u
 XMO OUT D VDD VDD sg13_lv_pmos w=32u l=8u ng=4 as=9.28p ad=7.68p ps=50.3u pd=33.9u
 
 * Compensation at the output
-* It sets the loop crossover near 15 MHz, which keeps 60 degrees at code 0
-XCC OUT VSS cap_cmim w=14u l=14u
+* 15 by 15 um holds the loop crossover at 18 to 23 MHz with the larger pair
+* and keeps 64 degrees at code 0 and ff_hot
+XCC OUT VSS cap_cmim w=15u l=15u
 .ends dawva_aux
