@@ -8,9 +8,9 @@
 * gate (IBIAS). Without IBIAS every branch is off.
 *
 * Its input noise reaches the macro input about 3.5 times larger, through
-* the triode devices' (Vov - VDS)/VDS. The mirror pole lies below 1 MHz, so
-* common-mode current at the folding nodes reaches OUT almost in full. The
-* tail's bias leg is filtered for that reason, and the pair takes the
+* the triode devices' (Vov - VDS)/VDS. The output mirror is slow, so at
+* 1 MHz it cancels common-mode current at the folding nodes only in part.
+* The tail's bias leg is filtered for that reason, and the pair takes the
 * current that is left in the power budget.
 .subckt dawva_aux VP VM OUT IBIAS VDD VSS
 
