@@ -5,7 +5,14 @@ import math
 import re
 import sys
 
-from measure.waveform import MeasureError, print_figure, report, resolve_path, run
+from measure.waveform import (
+    MeasureError,
+    print_figure,
+    read_lines,
+    report,
+    resolve_path,
+    run,
+)
 
 PROGRAM = "measure.nodes"
 
@@ -17,15 +24,7 @@ def node_maxima(path):
     """Each node's highest voltage, read from a print of vecmax(all)."""
 
     # Read the whole file
-    try:
-        with open(path, encoding="ascii", errors="strict") as handle:
-            lines = handle.read().splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path}: not a text file") from None
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
+    lines = read_lines(path, "text file")
 
     # Parse the lines, leaving out the time scale and the branch currents and flows
     maxima = {}

@@ -39,19 +39,24 @@ def resolve_path(path):
     return path
 
 
+def read_lines(path, kind="text record"):
+    """Lines of an ASCII file, or a MeasureError that says why not."""
+    try:
+        with open(path, encoding="ascii", errors="strict") as handle:
+            return handle.read().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a {kind}") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
+
+
 def read_record(path):
     """Read a record written with wr_singlescale and wr_vecnames set."""
 
     # Read the whole file
-    try:
-        with open(path, encoding="ascii", errors="strict") as handle:
-            lines = handle.read().splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path}: not a text record") from None
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
+    lines = read_lines(path)
 
     # Check the header
     lines = [line for line in lines if line.strip()]
