@@ -191,3 +191,74 @@ findings are the last three rows.
      - The trim went back to 4 I_REF a side, with three eighths of I_REF in
        the tracking bias.
      - ``active_power`` at tt
+
+Review of the landed netlists and waveforms
+-------------------------------------------
+
+Once the gain held under mismatch, the landed netlists and the waveforms of
+the corner runs were read again for faults that no row caught. The cases
+below were found that way, and each is now shown by a figure that a bench
+prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Shown by
+   * - The thd bench drives a fixed tone, so its output is 0.571 Vpp at
+       ss_cold and 0.589 Vpp at tt, not the 0.6 Vpp at which THD is set,
+       and the gain spread moves it further under mismatch.
+     - Serious
+     - The bench sizes its tone from the gain at 1 MHz at each corner and
+       sample, and prints the output swing.
+     - ``thd.output_vpp`` in the project's rows ``thd_swing`` and
+       ``thd_swing_mismatch``
+   * - In power-down nothing sinks the reference current, so IREF floats to
+       2.65 V at ff_hot and 4.33 V at tt, overstresses the gates on the node
+       and breaks the operating point under mismatch.
+     - Serious
+     - dawva_bias clamps IREF to VSS while ENB is high, and the benches take
+       IREF from a PMOS mirror with a real compliance.
+     - ``powerdown.max_node_v`` at every corner, and ``make
+       wakeup-mismatch``
+   * - One 20/0.13 um NMOS leaves 35 of 77 mV of differential output at
+       ss_cold while RST is high, so reset does not reset.
+     - Serious
+     - A transmission gate of 120/0.3 um and 40/0.3 um, driven by two
+       inverters on VDDA so that its gates draw nothing in power-down.
+     - ``wakeup.reset_vout_mv`` at every corner
+   * - The start-up PMOS conducts at every corner, although the notes say
+       that it turns off.
+     - Minor
+     - A sense device on VBP lifts its gate once the bias runs.
+     - The startup bench from the supply ramp, and the design notes
+   * - The startup bench's settle time is the 2.8 us reset, so it does not
+       show the bias and the replica loop starting.
+     - Minor
+     - The bench prints the time from EN until the bias current and VDSREF
+       are within 1% of final.
+     - ``startup.bias_us`` and ``startup.vdsref_us``
+   * - The output common mode sits 30 to 55 mV above VOCM, since the CMFB's
+       low-frequency loop gain is 27 to 29 dB, and it spreads from 0.476 to
+       0.754 V under mismatch, which takes THD down to -38.7 dB.
+     - Serious
+     - The CMFB pair is undegenerated, and the tracking bias's diode
+       cascode and I_REF copy match their copies.
+     - The project's rows ``output_common_mode``,
+       ``output_common_mode_mismatch`` and ``thd_mismatch``
+   * - No run shows the blocks at the crossings of the specification's
+       ranges.
+     - Minor
+     - ``make crossings`` runs each block's shortest bench at seven
+       crossings from the studies configuration.
+     - The crossing table in the design notes
+   * - The long transients take 147 CPU minutes of a whole run, above the
+       budget of 120.
+     - Minor
+     - The startup bench runs its rail starts without the sequencer, the
+       operating point falls back in 10 ns steps, and the wakeup run is
+       shorter.
+     - The wall and CPU time of the last whole run in the README

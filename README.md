@@ -129,13 +129,19 @@ Run the tests and the whole sign-off:
 what is still open is `signoff/pending`, which `make test` prints before the
 sign-off starts.
 
-Two studies run outside CI. `make mismatch-breakdown` reruns the 30 seeds
-of the 12 dB mismatch row with mismatch switched on in one device group at
-a time and prints each group's mean and sigma (about 6 minutes on 4 cores).
-The configuration `studies/dawva_studies.toml` adds the `gain_parts` bench,
-which splits the gain at 1 MHz into its factors, the crossing corners of
-the specification's ranges, and mismatch runs of the short benches at
-ss_cold:
+Four studies run outside CI:
+
+| Target | What it runs | Time |
+|---|---|---|
+| `make mismatch-breakdown` | The 30 seeds of the 12 dB mismatch row, with mismatch on in one device group at a time, and each group's mean and sigma | about 6 minutes on 4 cores |
+| `make wakeup-mismatch` | The wakeup bench over the 30 mismatch samples at ss_cold | about 35 minutes on 8 cores |
+| `make crossings` | Each block's shortest bench (ac, loop_aux, loop_replica, loop_cmfb, thd and powerdown) at seven crossings of the specification's ranges | about 13 minutes on 2 cores |
+| `signoff sim studies/dawva_studies.toml ...` | The `gain_parts` bench, which splits the gain at 1 MHz into its factors, and mismatch runs of the loop benches at ss_cold | a few minutes a bench |
+
+`J=N` sets the number of cores for the make targets. The configuration
+`studies/dawva_studies.toml` holds the crossing corners, the `gain_parts`
+bench and the loop rows under mismatch, and includes the sign-off
+configuration:
 
     signoff sim studies/dawva_studies.toml gain_parts --corner ss_cold
-    signoff sim studies/dawva_studies.toml loop_aux loop_replica loop_cmfb thd --corner ss_cold --samples 30
+    signoff sim studies/dawva_studies.toml loop_aux loop_replica loop_cmfb --corner ss_cold --samples 30
