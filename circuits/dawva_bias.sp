@@ -66,18 +66,11 @@ XPCM IBC VBP VDDA VDDA sg13_lv_pmos w=64u l=4u ng=4 as=16.96p ad=12.16p ps=98.12
 * about 110 ohm at ss_cold, 2% of the 12 dB load. While the loads start,
 * the outputs rise to about 0.78 V at ss_cold, where the NMOS alone let
 * 36 mV through, so the PMOS holds the short there.
-XRS OUTP RSTD OUTN VSS sg13_lv_nmos w=120u l=0.3u ng=12 as=25.8p ad=22.8p ps=145.16u pd=124.56u
+XRS OUTP RST OUTN VSS sg13_lv_nmos w=120u l=0.3u ng=12 as=25.8p ad=22.8p ps=145.16u pd=124.56u
 XRSP OUTP RSTB OUTN VDDA sg13_lv_pmos w=40u l=0.3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * Invert RST for the PMOS
 * On VDDA, so that it draws nothing in power-down
 XRIN RSTB RST VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRIP RSTB RST VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* Drive the NMOS gate from VDDA
-* RST stays high in power-down, and with VDD on the 36 um2 gate its
-* leakage drew 0.16 uA at ff_hot, so a second inverter on the switched
-* supply drives it and leaves it at VDDA's power-down level
-XRDN RSTD RSTB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRDP RSTD RSTB VDDA VDDA sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends dawva_bias
