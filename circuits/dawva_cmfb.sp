@@ -31,6 +31,8 @@ XP2 D2 D2 VDDA VDDA sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XP3 VBT D1 VDDA VDDA sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * Cascode the diode as the trim sinks are, since at L 0.5 a bare diode set the trim ratio about 12% low
 XN3C VBT VBNC NB VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Short L keeps the VBT pole above 150 MHz
-XN3 NB VBT VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* L 1 and two 2 um fingers, since a 2/0.5 um diode put 4 mV of sigma on the
+* output common mode through the trim ratio. W/L stays 4, so VBT and the
+* mirror's drain voltage stay where they were.
+XN3 NB VBT VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 .ends dawva_cmfb

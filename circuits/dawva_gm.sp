@@ -61,8 +61,8 @@ XKN OUTP VBPC LN VDDA sg13_lv_pmos w=640u l=1u ng=32 as=127.6p ad=121.6p ps=692.
 
 * Common-mode trim sinks at the load cascode sources, 4 fingers of the CMFB diode
 * The low-impedance node keeps their pole far above the common-mode crossover
-XMP MP VBT VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XMN MN VBT VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMP MP VBT VSS VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XMN MN VBT VSS VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 
 * Trim cascodes
 * They hold the sinks near the CMFB diode's drain voltage, so the 4 to 1 ratio holds
