@@ -59,7 +59,7 @@ XLN LN VBL VDDA VDDA sg13_lv_pmos w=640u l=1u ng=32 as=127.6p ad=121.6p ps=692.8
 XKP OUTN VBPC LP VDDA sg13_lv_pmos w=640u l=1u ng=32 as=127.6p ad=121.6p ps=692.8u pd=652.2u
 XKN OUTP VBPC LN VDDA sg13_lv_pmos w=640u l=1u ng=32 as=127.6p ad=121.6p ps=692.8u pd=652.2u
 
-* Common-mode trim sinks at the load cascode sources, 4 fingers of the CMFB diode
+* Common-mode trim sinks at the load cascode sources, four times the CMFB diode
 * The low-impedance node keeps their pole far above the common-mode crossover
 XMP MP VBT VSS VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 XMN MN VBT VSS VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u

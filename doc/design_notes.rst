@@ -393,6 +393,18 @@ Output common mode 30 to 55 mV above VOCM
    ss_cold and -5.9 mV at ff_hot, and -12.5 to +19.7 mV (sigma 8.6 mV) over
    the 30 mismatch samples at ss_cold, against 0.500 to 0.667 V before.
 
+Output common mode 32.7 mV off in one mismatch sample
+   With the three blocks' changes together, sample 12 of the 30 at ss_cold
+   read +32.7 mV in the clean-clone run on commit 1835d06, against the
+   project's 30 mV row. The breakdown script put 4 to 6 mV of sigma in the
+   CMFB and 4 mV in the tracking bias. The CMFB's VBT diode was one
+   2/0.5 um device, whose threshold spread reached the trim current through
+   the 4 to 1 ratio. Four times the width at the same L moved the output
+   common mode at ff_hot to -21.9 mV, since the lower VBT gave the short
+   PMOS mirror another drain voltage. The diode and the trim sinks are now
+   at L = 1 um with the same W/L, and sample 12 reads +28.0 mV with the
+   corners within 5.6 mV and the CMFB loop at 68 degrees or more.
+
 CMFB loop at 60 degrees without degeneration
    With the degeneration gone the CMFB loop crossed over near 40 MHz at
    code 3 with 60 to 61 degrees. Its PMOS mirror went from 8/1 to 4/0.5 um,
@@ -454,7 +466,7 @@ Reset left a third of the output across the short
    it left 24 mV steady and 75 mV at its peak at ss_cold while RST was
    high. A 120/0.3 um NMOS alone left 0.81 mV steady but 36 mV while the
    loads start and pull the outputs up to 0.78 V. A transmission gate of
-   120/0.3 um and 40/0.3 um, driven by inverters on VDDA, now holds the
+   120/0.3 um and 40/0.3 um, with its own inverter on VDDA, now holds the
    short, and the wakeup bench printed at most 2.85 mV during reset at
    ss_cold on commit 3dd6d22.
 
@@ -468,13 +480,14 @@ Operating point lost at ss_cold after the reset and CMFB changes
    converges at every corner.
 
 Power-down current up to 0.62 uA at ff_hot
-   With the transmission gate the powerdown bench read 0.62 uA at ff_hot,
-   up from 0.47 uA and above the 0.6 uA that the plan budgets. RST stays
-   high in power-down, so the reset gate's 120/0.3 um NMOS had VDD on its
-   gate, and a copy of the deck with that gate tied to VSS read 0.46 uA.
-   The NMOS gate is now driven by a second inverter on VDDA, which leaves
-   it at VDDA's power-down level, and the bench reads 0.46 uA at ff_hot on
-   commit d50dad3.
+   With the transmission gate the powerdown bench reads 0.62 uA at ff_hot,
+   up from 0.47 uA and above the 0.6 uA that the plan budgets, within the
+   1 uA row. RST stays high in power-down, so the reset gate's 120/0.3 um
+   NMOS has VDD on its gate, and a copy of the deck with that gate tied to
+   VSS read 0.46 uA. Driving the gate from a second inverter on VDDA gave
+   0.46 uA, but the system bench then lost its time step at 0.68 us at
+   ss_cold in the clean-clone run on commit 1835d06, so the driver was taken
+   out again and the leakage stands.
 
 Long transients took 12 to 18 minutes each
    The system, startup and wakeup benches took 12 to 18 minutes each on one

@@ -227,8 +227,9 @@ prints.
    * - One 20/0.13 um NMOS leaves 35 of 77 mV of differential output at
        ss_cold while RST is high, so reset does not reset.
      - Serious
-     - A transmission gate of 120/0.3 um and 40/0.3 um, driven by two
-       inverters on VDDA so that its gates draw nothing in power-down.
+     - A transmission gate of 120/0.3 um and 40/0.3 um with its own
+       inverter. Its NMOS gate sits at VDD in power-down and leaks
+       0.16 uA at ff_hot (see the design notes).
      - ``wakeup.reset_vout_mv`` at every corner
    * - The start-up PMOS conducts at every corner, although the notes say
        that it turns off.
