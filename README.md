@@ -65,45 +65,50 @@ code is taken only after two successive samples of both pins agree.
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run`, which runs
-`make test`, on commit da9d6c1. All are on the schematic with junction
+`make test`, on commit 438e0dc. All are on the schematic with junction
 areas and estimated wire loads, since no layout is drawn yet. The Run
 column names the testbench, and the Corner column names the worst corner
 of the three (tt, ss_cold and ff_hot) unless the specification sets one.
+The last four rows are the project's own.
 
 | Row | Limit | Result | Corner | Run |
 |---|---|---|---|---|
-| function_typical | within 0.5 dB | -0.07 dB | tt | system |
-| function | within 0.5 dB | -0.07 dB | ff_hot | system |
-| gain_error | within 0.5 dB | +0.08 dB | ss_cold, code 0 | ac |
-| gain_error_mismatch | within 0.8 dB | +0.26 dB, sigma 0.10 dB | ss_cold, sample 30 | ac, 30 samples |
-| bandwidth | at least 5 MHz | 5.87 MHz | ss_cold, code 3 | ac |
-| thd | at most -46 dB | -61.4 dB | ss_cold | thd |
-| pm_aux | at least 55 deg | 62.9 deg | ff_hot, code 3 | loop_aux |
-| pm_replica | at least 55 deg | 80.2 deg | ss_cold, code 0 | loop_replica |
-| pm_cmfb | at least 55 deg | 79.5 deg | tt, code 2 | loop_cmfb |
-| wakeup | at most 5 us | 3.00 us | ss_cold | wakeup |
-| startup | at most 5 us | 3.00 us | ss_cold | startup |
-| powerdown_current | at most 1 uA | 0.47 uA | ff_hot | powerdown |
-| active_power | at most 1.4 mW | 1.17 mW | tt | thd |
-| noise_stretch | at most 20 nV/rtHz | 91 nV/rtHz, missed | ss_cold | noise |
+| function_typical | within 0.5 dB | -0.08 dB | tt | system |
+| function | within 0.5 dB | -0.09 dB | ff_hot | system |
+| gain_error | within 0.5 dB | -0.09 dB | ff_hot, code 0 | ac |
+| gain_error_mismatch | within 0.8 dB | -0.27 dB | ss_cold, sample 23 | ac, 30 samples |
+| bandwidth | at least 5 MHz | 5.82 MHz | ss_cold, code 3 | ac |
+| thd | at most -46 dB | -55.5 dB | ff_hot | thd |
+| pm_aux | at least 55 deg | 62.9 deg | ff_hot, code 2, replica loop B | loop_aux |
+| pm_replica | at least 55 deg | 80.7 deg | ss_cold, code 3 | loop_replica |
+| pm_cmfb | at least 55 deg | 68.1 deg | ss_cold, code 2 | loop_cmfb |
+| wakeup | at most 5 us | 3.02 us | ss_cold | wakeup |
+| startup | at most 5 us | 3.01 us | ss_cold | startup |
+| powerdown_current | at most 1 uA | 0.62 uA | ff_hot | powerdown |
+| active_power | at most 1.4 mW | 1.18 mW | tt | thd |
+| noise_stretch | at most 20 nV/rtHz | 77 nV/rtHz, missed | ss_cold | noise |
 | model_agreement | within 0.25 dB | not built | | |
+| output_common_mode | within 20 mV of VOCM | -5.6 mV | ff_hot, code 3 | ac |
+| output_common_mode_mismatch | within 30 mV of VOCM | +28.0 mV | ss_cold, sample 12 | ac, 30 samples |
+| thd_mismatch | at most -46 dB | -61.3 dB | ss_cold, sample 12 | thd, 30 samples |
+| thd_swing, thd_swing_mismatch | 0.6 Vpp within 1% | 0.598 to 0.600 Vpp | every corner and sample | thd |
 
-The run took 31 minutes on 8 cores, 29 of them in the specification
-step. Its CPU time was not measured.
+The run took 14.5 minutes on 8 cores, 861 s of it in the specification
+step, and 94 CPU minutes. The longest testbench run was the system bench at
+ss_cold, with 699 s.
 
-The gain under mismatch now holds with margin. Over the 30 samples at
-ss_cold the 12 dB gain error has a mean of -0.002 dB and a sigma of
-0.10 dB. The replica's gate step is 200 mV, and the auxiliary amplifiers'
-offset sigmas, from their own 30-sample runs while they were designed, are
-about 0.2 mV (replica) and 0.33 mV (main). Every code lies
-within 0.08 dB of its nominal gain at the three corners. The ac bench also
-prints replica A's VDS over its saturation voltage, 0.28 at ss_cold, 0.31
-at tt and 0.37 at ff_hot.
+Over the 30 mismatch samples at ss_cold the 12 dB gain error spreads from
+-0.27 to +0.21 dB. Every code lies within 0.09 dB of its nominal gain at
+the three corners. The ac bench also prints replica A's VDS over its
+saturation voltage, 0.28 at ss_cold, 0.31 at tt and 0.37 at ff_hot.
 
-The output common mode, which the ac bench prints, sits 32 mV above VOCM
-at tt and ss_cold and 53 mV above it at ff_hot, and spreads with a sigma of
-39 mV over the mismatch samples, because the CMFB's transconductance is too
-low. The noise figure is a stretch goal and gates nothing. The sequencer's
+The output common mode lies within 6 mV of VOCM at every code and corner,
+and the thd bench sizes its tone so that the output is 0.6 Vpp in every
+run. In the wakeup bench the largest differential output during reset is
+3.0 mV, at ss_cold. The startup bench also prints the time from EN until the
+bias current and VDSREF settle. In the powerdown bench no node rises above
+VDD, and the highest one is an internal node of the clock gate.
+The noise figure is a stretch goal and gates nothing. The sequencer's
 Icarus benches and its OpenROAD flow pass with no failed check, no flow
 violation and positive setup and hold slack. `signoff/pending` lists every
 open item with its reason.
