@@ -403,7 +403,9 @@ Output common mode 32.7 mV off in one mismatch sample
    common mode at ff_hot to -21.9 mV, since the lower VBT gave the short
    PMOS mirror another drain voltage. The diode and the trim sinks are now
    at L = 1 um with the same W/L, and sample 12 reads +28.0 mV with the
-   corners within 5.6 mV and the CMFB loop at 68 degrees or more.
+   corners within 5.6 mV and the CMFB loop at 68 degrees or more. A studies
+   run of loop_cmfb over the same 30 samples on commit 438e0dc reads 66.5
+   degrees or more.
 
 CMFB loop at 60 degrees without degeneration
    With the degeneration gone the CMFB loop crossed over near 40 MHz at
@@ -507,6 +509,16 @@ Bias starts from the rails not simulated
    current, and the startup bench prints the time from EN until the XP0
    branch current and VDSREF are within 1% of final for the supply start and
    both integrator starts.
+
+Wake-up under mismatch lost three samples
+   ``make wakeup-mismatch`` ran the wakeup bench over the 30 samples at
+   ss_cold on commit 438e0dc. Every operating point converged, through the
+   transient fallback. Samples 6, 9 and 20 stopped mid-run with "timestep
+   too small" at a CLK edge, on the CLK or the reference line's node, at
+   1.45 to 3.18 us. The other 27 samples settle in 3.018 to 3.036 us, within
+   the 5 us row, with at most 3.6 mV of differential output during reset.
+   The cause of the lost time steps is not
+   found, and the item stands on the pending list.
 
 Time step lost at CLK edges
    With the wider mirrors in the auxiliary amplifiers, the system, wake-up
