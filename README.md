@@ -139,7 +139,7 @@ Four studies run outside CI:
 | Target | What it runs | Time |
 |---|---|---|
 | `make mismatch-breakdown` | The 30 seeds of the 12 dB mismatch row, with mismatch on in one device group at a time, and each group's mean and sigma | about 6 minutes on 4 cores |
-| `make wakeup-mismatch` | The wakeup bench over the 30 mismatch samples at ss_cold | about 35 minutes on 8 cores |
+| `make wakeup-mismatch` | The wakeup bench over the 30 mismatch samples at ss_cold | about 47 minutes on 7 cores |
 | `make crossings` | Each block's shortest bench (ac, loop_aux, loop_replica, loop_cmfb, thd and powerdown) at seven crossings of the specification's ranges | about 13 minutes on 2 cores |
 | `signoff sim studies/dawva_studies.toml ...` | The `gain_parts` bench, which splits the gain at 1 MHz into its factors, and mismatch runs of the loop benches at ss_cold | a few minutes a bench |
 
