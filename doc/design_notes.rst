@@ -469,8 +469,8 @@ Reset left a third of the output across the short
    high. A 120/0.3 um NMOS alone left 0.81 mV steady but 36 mV while the
    loads start and pull the outputs up to 0.78 V. A transmission gate of
    120/0.3 um and 40/0.3 um, with its own inverter on VDDA, now holds the
-   short, and the wakeup bench printed at most 2.85 mV during reset at
-   ss_cold on commit 3dd6d22.
+   short. In the clean-clone sign-off run on commit 438e0dc the wakeup
+   bench prints at most 3.0 mV during reset, at ss_cold.
 
 Operating point lost at ss_cold after the reset and CMFB changes
    The transmission gate, the undegenerated CMFB and the new main
@@ -500,7 +500,8 @@ Long transients took 12 to 18 minutes each
    lost the run on a CLK edge. The startup bench now runs its four rail
    starts as a second circuit without the clocked sequencer, the operating
    point falls back in 10 ns steps, and the wakeup run ends at 6.25 us.
-   The long runs then take 349 to 673 s at the three corners.
+   In the clean-clone sign-off run on commit 438e0dc the long runs take 365
+   to 699 s at the three corners, and the whole run 94 CPU minutes.
 
 Bias starts from the rails not simulated
    Starts with VBNC held at VSS or at VDD were tried in the startup bench.
@@ -534,10 +535,10 @@ Crossings
 
 ``make crossings`` runs each block's shortest bench at seven crossings of the
 specification's ranges, from the studies configuration. The table gives the
-worst figure of each bench at each crossing, from the run on commit d50dad3.
-Every row that the specification sets holds at every crossing. The wakeup,
-startup and system benches are not run there, since each takes 6 to 11
-minutes.
+worst figure of each bench at each crossing, from the run on the circuit of
+commit 438e0dc. Every row that the specification sets holds at every
+crossing. The wakeup, startup and system benches are not run there, since
+each takes 6 to 12 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -569,19 +570,19 @@ minutes.
      - 8.20
    * - THD at 0.6 Vpp, dB
      - -55.3
-     - -53.0
+     - -52.9
      - -63.5
      - -63.7
-     - -57.5
+     - -57.4
      - -67.5
      - -66.3
    * - Aux loops, degrees
+     - 64.1
+     - 62.7
+     - 59.2
      - 64.2
-     - 62.8
-     - 59.3
-     - 64.3
      - 66.2
-     - 66.1
+     - 65.9
      - 63.3
    * - Replica loop, degrees
      - 84.9
@@ -590,31 +591,31 @@ minutes.
      - 84.9
      - 85.1
      - 83.1
-     - 87.1
+     - 87.2
    * - CMFB loop, degrees
-     - 75.3
-     - 77.4
-     - 74.1
-     - 74.8
-     - 73.5
-     - 73.0
-     - 74.7
+     - 68.0
+     - 72.3
+     - 70.6
+     - 69.0
+     - 69.7
+     - 67.9
+     - 68.8
    * - Output common mode less VOCM, mV
-     - +5.7
-     - -6.7
-     - -3.9
-     - +6.8
-     - -10.7
-     - -0.5
-     - +1.2
+     - +5.0
+     - -7.3
+     - -4.2
+     - +6.4
+     - -11.2
+     - -0.8
+     - +0.9
    * - Power-down current, uA
-     - 0.010
-     - 0.378
-     - 0.031
-     - 0.002
-     - 0.465
-     - 0.016
-     - 0.016
+     - 0.013
+     - 0.426
+     - 0.061
+     - 0.003
+     - 0.621
+     - 0.034
+     - 0.034
    * - Highest node in power-down, V
      - 1.083
      - 1.082
@@ -625,9 +626,10 @@ minutes.
      - 1.203
 
 The margins that fall short of the aims are these. Replica aux loop B has
-59.3 degrees at ff, 0 C and 1.08 V at code 2, below the 60 degrees aimed at
-and above the specification's 55. THD at ff, 70 C and 1.08 V is -53.0 dB,
-1 dB inside the stretch row, since the regulated cascodes are short of
+59.2 degrees at ff, 0 C and 1.08 V at code 2, below the 60 degrees aimed at
+and above the specification's 55. THD at ff, 70 C and 1.08 V is -52.9 dB,
+0.9 dB inside the stretch row, since the regulated cascodes are short of
 headroom at the output trough there (see THD at ff_hot above). Bandwidth at
 ff_hot with wcs passives is 5.66 MHz, since the rppd load is then high.
-The highest node in power-down is the clock gate's internal node at VDD.
+The highest node in power-down is the clock gate's internal node, within
+3 mV of VDD.

@@ -106,8 +106,8 @@ The output common mode lies within 6 mV of VOCM at every code and corner,
 and the thd bench sizes its tone so that the output is 0.6 Vpp in every
 run. In the wakeup bench the largest differential output during reset is
 3.0 mV, at ss_cold. The startup bench also prints the time from EN until the
-bias current and VDSREF settle. In the powerdown bench no node rises above
-VDD, and the highest one is an internal node of the clock gate.
+bias current and VDSREF settle. In the powerdown bench no node rises more than
+3 mV above VDD, and the highest one is an internal node of the clock gate.
 The noise figure is a stretch goal and gates nothing. The sequencer's
 Icarus benches and its OpenROAD flow pass with no failed check, no flow
 violation and positive setup and hold slack. `signoff/pending` lists every
