@@ -51,13 +51,13 @@ echo "output_common_mode_error_mv = $&output_common_mode_error"
 * Print how much of the CMFB's range is in use
 * The share is 0.5 when the trim sinks carry their balance current, and 0 or 1
 * when the CMFB has run out of range.
-let cmfb_m_current = @n.xdut.xcm.xd1.nsg13_lv_nmos[ids]
-let cmfb_vocm_current = @n.xdut.xcm.xd2.nsg13_lv_nmos[ids]
+let cmfb_m_current = @n.xdut.xamp.xcm.xd1.nsg13_lv_nmos[ids]
+let cmfb_vocm_current = @n.xdut.xamp.xcm.xd2.nsg13_lv_nmos[ids]
 let cmfb_share = cmfb_m_current / (cmfb_m_current + cmfb_vocm_current)
 echo "cmfb_m_share = $&cmfb_share"
 
 * Print replica A's triode margin
-let replica_a_margin = @n.xdut.xrep.xta.nsg13_lv_nmos[vds] / @n.xdut.xrep.xta.nsg13_lv_nmos[vdss]
+let replica_a_margin = @n.xdut.xamp.xrep.xta.nsg13_lv_nmos[vds] / @n.xdut.xamp.xrep.xta.nsg13_lv_nmos[vdss]
 echo "replica_a_vds_over_vdsat = $&replica_a_margin"
 
 * Measure the closed switch

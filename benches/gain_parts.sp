@@ -41,26 +41,26 @@ iprobe probep proben dc 100u
 xprobe probep proben vocm s0 s1 s2 0 dawva_load
 
 .control
-save code outp outn inp inn probep proben xdut.xrep.gb xdut.xrep.ga xdut.dp xdut.dn xdut.da xdut.db
+save code outp outn inp inn probep proben xdut.xamp.xrep.gb xdut.xamp.xrep.ga xdut.xamp.dp xdut.xamp.dn xdut.xamp.da xdut.xamp.db
 op
 let nominal = 10 ^ (4 * v(code) / 20)
 
 * Take the resistor ratio
 let r_half = (v(proben) - v(probep)) / 200e-6
-let i_rref = (@n.xdut.xrep.xit.nsg13_lv_pmos[ids] + @n.xdut.xrep.xib.nsg13_lv_nmos[ids]) / 2
-let rref = (v(xdut.xrep.gb) - v(xdut.xrep.ga)) / i_rref
+let i_rref = (@n.xdut.xamp.xrep.xit.nsg13_lv_pmos[ids] + @n.xdut.xamp.xrep.xib.nsg13_lv_nmos[ids]) / 2
+let rref = (v(xdut.xamp.xrep.gb) - v(xdut.xamp.xrep.ga)) / i_rref
 let resistor_ratio = 16 * r_half / rref / nominal
 
 * Take the main and replica transconductances
 * The 16 units of a side are alike without mismatch, so one unit stands for them
-let gm_main = 8 * (@n.xdut.xgm.xtp1.nsg13_lv_nmos[gm] + @n.xdut.xgm.xtn1.nsg13_lv_nmos[gm])
-let i_difference = @n.xdut.xrep.xtb.nsg13_lv_nmos[ids] - @n.xdut.xrep.xta.nsg13_lv_nmos[ids]
-let chord = i_difference / (v(xdut.xrep.gb) - v(xdut.xrep.ga))
+let gm_main = 8 * (@n.xdut.xamp.xgm.xtp1.nsg13_lv_nmos[gm] + @n.xdut.xamp.xgm.xtn1.nsg13_lv_nmos[gm])
+let i_difference = @n.xdut.xamp.xrep.xtb.nsg13_lv_nmos[ids] - @n.xdut.xamp.xrep.xta.nsg13_lv_nmos[ids]
+let chord = i_difference / (v(xdut.xamp.xrep.gb) - v(xdut.xamp.xrep.ga))
 let tangent_over_chord = gm_main / (16 * chord)
 let chord_times_rref = chord * rref
 
 * Part the gm ratio into drain voltage and curvature, since gm = k VDS in triode
-let drain_offset = (v(xdut.dp) + v(xdut.dn)) / (v(xdut.da) + v(xdut.db))
+let drain_offset = (v(xdut.xamp.dp) + v(xdut.xamp.dn)) / (v(xdut.xamp.da) + v(xdut.xamp.db))
 let curvature = tangent_over_chord / drain_offset
 set op_run = $curplot
 
