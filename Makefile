@@ -3,12 +3,16 @@
 PYTHON ?= python3
 CONFIG := signoff/dawva.toml
 CTRL := build/ctrl/dawva_ctrl.sp
+AMP_CONFIG := signoff/dawva_amp.toml
+GDS := build/layout/dawva_amp.gds
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 J ?= 4
 STUDIES := studies/dawva_studies.toml
 CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_low,ss_cold_passive_bcs,ff_hot_passive_wcs,tt_passive_wcs,tt_passive_bcs
 CROSSING_BENCHES := ac loop_aux loop_replica loop_cmfb thd powerdown
 
-.PHONY: all ctrl logic test pytest signoff mismatch-breakdown wakeup-mismatch crossings clean
+.PHONY: all ctrl layout logic test pytest signoff mismatch-breakdown wakeup-mismatch crossings clean
 
 # Run the whole macro at typical
 all: $(CTRL)
@@ -20,6 +24,12 @@ ctrl: $(CTRL)
 $(CTRL): rtl/dawva_ctrl.sv scripts/synth_ctrl.tcl scripts/netlist_to_spice.py
 	yosys -q -c scripts/synth_ctrl.tcl
 
+# Draw the core from the kit's PCells
+layout: $(GDS)
+
+$(GDS): layout/dawva_amp.py circuits/dawva_amp.sp circuits/dawva_gm.sp circuits/dawva_aux.sp circuits/dawva_aux_replica.sp circuits/dawva_replica.sp circuits/dawva_cmfb.sp
+	klayout -zz -r layout/dawva_amp.py -rd out=$(GDS)
+
 # Run the sequencer's Icarus benches
 logic:
 	bash scripts/run_logic.sh
@@ -30,9 +40,10 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(CTRL)
+signoff: $(CTRL) $(GDS)
 	@echo "signoff/pending lists what is still open:"
 	@cat signoff/pending
+	signoff run $(AMP_CONFIG)
 	signoff run $(CONFIG)
 
 # Break the mismatch row's sigma down by device group, outside CI

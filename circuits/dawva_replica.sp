@@ -18,22 +18,22 @@ XRSN INN CMI VSS rppd w=0.5u l=77.6u
 * Rref in two halves around the common mode, 20 kohm at tt
 * Each half is 8 segments of 1.25 kohm, so it carries rppd heads in the
 * same proportion as the load string and the ratio holds over corners
-XRB1 GB RB1 VSS rppd w=1u l=4.593u
-XRB2 RB1 RB2 VSS rppd w=1u l=4.593u
-XRB3 RB2 RB3 VSS rppd w=1u l=4.593u
-XRB4 RB3 RB4 VSS rppd w=1u l=4.593u
-XRB5 RB4 RB5 VSS rppd w=1u l=4.593u
-XRB6 RB5 RB6 VSS rppd w=1u l=4.593u
-XRB7 RB6 RB7 VSS rppd w=1u l=4.593u
-XRB8 RB7 CMI VSS rppd w=1u l=4.593u
-XRA1 CMI RA1 VSS rppd w=1u l=4.593u
-XRA2 RA1 RA2 VSS rppd w=1u l=4.593u
-XRA3 RA2 RA3 VSS rppd w=1u l=4.593u
-XRA4 RA3 RA4 VSS rppd w=1u l=4.593u
-XRA5 RA4 RA5 VSS rppd w=1u l=4.593u
-XRA6 RA5 RA6 VSS rppd w=1u l=4.593u
-XRA7 RA6 RA7 VSS rppd w=1u l=4.593u
-XRA8 RA7 GA VSS rppd w=1u l=4.593u
+XRB1 GB RB1 VSS rppd w=1u l=4.595u
+XRB2 RB1 RB2 VSS rppd w=1u l=4.595u
+XRB3 RB2 RB3 VSS rppd w=1u l=4.595u
+XRB4 RB3 RB4 VSS rppd w=1u l=4.595u
+XRB5 RB4 RB5 VSS rppd w=1u l=4.595u
+XRB6 RB5 RB6 VSS rppd w=1u l=4.595u
+XRB7 RB6 RB7 VSS rppd w=1u l=4.595u
+XRB8 RB7 CMI VSS rppd w=1u l=4.595u
+XRA1 CMI RA1 VSS rppd w=1u l=4.595u
+XRA2 RA1 RA2 VSS rppd w=1u l=4.595u
+XRA3 RA2 RA3 VSS rppd w=1u l=4.595u
+XRA4 RA3 RA4 VSS rppd w=1u l=4.595u
+XRA5 RA4 RA5 VSS rppd w=1u l=4.595u
+XRA6 RA5 RA6 VSS rppd w=1u l=4.595u
+XRA7 RA6 RA7 VSS rppd w=1u l=4.595u
+XRA8 RA7 GA VSS rppd w=1u l=4.595u
 
 * Drive I_REF through Rref
 * Bias units, PMOS 64/4 and NMOS 16/8

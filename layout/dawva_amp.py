@@ -1,0 +1,477 @@
+# DAWVA drawn core layout
+
+import os
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATIC = os.path.join(ROOT, "circuits", "dawva_amp.sp")
+OUTPUT = globals().get("out") or os.path.join(ROOT, "build", "layout", "dawva_amp.gds")
+TOP = "dawva_amp"
+
+# Layers
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0),
+    "topmetal1": (126, 0), "metal5_pin": (67, 2), "boundary": (189, 0),
+}
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
+VIAS = ["via1", "via2", "via3", "via4"]
+
+# Wiring pitch and widths, in um
+WIRE = 0.30
+PITCH = 0.60
+VIA = 0.19
+GAP = 0.80
+TAP = 0.60
+
+
+# Read the schematic
+
+
+def spice_statements(path):
+    """Statements of a SPICE file and the files that it includes, continuation lines joined."""
+    lines = []
+    for raw in open(path):
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    statements = []
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".include":
+            statements += spice_statements(os.path.join(os.path.dirname(path), words[1]))
+        else:
+            statements.append(words)
+    return statements
+
+
+def read_subcircuits(path):
+    """Each subcircuit as its ports and its instance lines."""
+    cells, current = {}, None
+    for words in spice_statements(path):
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            cells[current] = {"ports": [word.upper() for word in words[2:]], "devices": []}
+        elif keyword == ".ends":
+            current = None
+        elif current and keyword.startswith("x"):
+            cells[current]["devices"].append(words)
+    return cells
+
+
+def value(text):
+    """A SPICE number in um, from a value such as 4.8u."""
+    match = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", text)
+    scale = {"": 1e6, "u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}[match.group(2).lower()[:1]]
+    return float(match.group(1)) * scale
+
+
+def flatten(cells, name, nets, prefix, found):
+    """Kit devices of a subcircuit, with their nets named at the top level."""
+    cell = cells[name]
+    for words in cell["devices"]:
+        parameters = {key.lower(): val for key, val in (word.split("=") for word in words if "=" in word)}
+        plain = [word for word in words if "=" not in word]
+        model = plain[-1].lower()
+
+        # Name each net the way the extracted netlist names it
+        def net(word):
+            word = word.upper()
+            return nets.get(word, f"{prefix}{word}")
+
+        instance = prefix + plain[0].upper()
+        if model in cells:
+            inner = dict(zip(cells[model]["ports"], (net(word) for word in plain[1:-1])))
+            flatten(cells, model, inner, instance + "_", found)
+        else:
+            found[instance] = {"model": model, "nets": [net(word) for word in plain[1:-1]],
+                               "parameters": parameters}
+    return found
+
+
+CELLS = read_subcircuits(SCHEMATIC)
+PORTS = CELLS[TOP]["ports"]
+DEVICES = flatten(CELLS, TOP, {port: port for port in PORTS}, "", {})
+
+
+# Floorplan
+#
+# Each row lists its devices from left to right. A name with ":k" is one of k
+# equal units of that device, so the units of two devices can alternate. "D"
+# is a dummy input unit with every terminal on VSS.
+
+
+PLACED_UNITS = {}
+
+
+def units(pair, count, pattern):
+    """Unit names for an interdigitated pair given as a pattern such as ABBA."""
+    placed = []
+    for letter in pattern:
+        device = pair[0] if letter == "A" else pair[1]
+        PLACED_UNITS[device] = PLACED_UNITS.get(device, 0) + 1
+        placed.append(f"{device}:{count}:{PLACED_UNITS[device]}")
+    return placed
+
+
+def array_rows():
+    """Input and replica units in one common-centroid array with a ring of dummies."""
+    plan = ["PNPN.NPNP", "NPNPAPNPN", "NPNPBPNPN", "PNPN.NPNP"]
+    rows, count = [], {"P": 0, "N": 0}
+    rows.append(["D"] * 11)
+    for line in plan:
+        row = ["D"]
+        for letter in line:
+            if letter in "PN":
+                count[letter] += 1
+                row.append(f"XGM_XT{letter}{count[letter]}")
+            elif letter == "A":
+                row.append("XREP_XTA")
+            elif letter == "B":
+                row.append("XREP_XTB")
+            else:
+                row.append("D")
+        rows.append(row + ["D"])
+    rows.append(["D"] * 11)
+    return rows
+
+
+def floorplan():
+    """Rows from the bottom of the cell to its top."""
+    rows = array_rows()
+    rows += [
+        ["XGM_XCP", "XGM_XCN", "XGM_XMCP", "XGM_XMCN", "XGM_XMP", "XGM_XMN",
+         "XREP_XKA", "XREP_XKB", "XREP_XIBC", "XREP_XIB", "XREP_XF"],
+        units(("XGM_XLP", "XGM_XLN"), 8, "ABBAABBAABBAABBA"),
+        units(("XGM_XKP", "XGM_XKN"), 8, "ABBAABBAABBAABBA"),
+        ["XCM_XNB", "XCM_XT1", "XCM_XT2", "XCM_XD1", "XCM_XD2", "XCM_XN3C", "XCM_XN3",
+         "XREP_XNTC", "XREP_XNT", "XREP_XNLC", "XREP_XNL"],
+        units(("XREP_XPA", "XREP_XPX"), 2, "ABBA") + units(("XREP_XQA", "XREP_XQX"), 2, "ABBA")
+        + ["XREP_XPT", "XREP_XQT", "XREP_XDL", "XREP_XDLC", "XCM_XP1", "XCM_XP2", "XCM_XP3"],
+        ["XREP_XIT", "XREP_XITC", "XREP_XIX", "XREP_XIXC", "XREP_XIR1", "XREP_XIR2", "XREP_XIR3",
+         "XREP_XIR4", "XREP_XIR5", "XREP_XIR6", "XREP_XIRC"],
+        ["XREP_XRSP", "XREP_XRSN"],
+        [f"XREP_XRA{index}" for index in range(1, 9)] + [f"XREP_XRB{index}" for index in range(1, 9)]
+        + ["XREP_XRF"],
+    ]
+    for aux in ("XAP", "XAN"):
+        rows += [
+            units((f"{aux}_XSP", f"{aux}_XSM"), 2, "ABBA") + [f"{aux}_XRB", f"{aux}_XTS"],
+            [f"{aux}_XFT", f"{aux}_XKP", f"{aux}_XKM", f"{aux}_XCP", f"{aux}_XCM"],
+            [f"{aux}_XTD", f"{aux}_XTL"] + units((f"{aux}_XIP", f"{aux}_XIM"), 8, "ABBAABBAABBAABBA")
+            + [f"{aux}_XMD", f"{aux}_XMO"],
+            [f"{aux}_XR1", f"{aux}_XR2"],
+        ]
+    for aux in ("XAA", "XAB"):
+        rows += [
+            units((f"{aux}_XSP", f"{aux}_XSM"), 4, "ABBA"),
+            units((f"{aux}_XSM", f"{aux}_XSP"), 4, "ABBA"),
+            [f"{aux}_XRB", f"{aux}_XCP", f"{aux}_XCM"],
+            units((f"{aux}_XIP", f"{aux}_XIM"), 5, "ABBAABBAAB") + [f"{aux}_XIR"],
+            [f"{aux}_XMD", f"{aux}_XMO"],
+        ]
+    rows.append(["XAA_XRZ", "XAB_XRZ"])
+    return rows
+
+
+CAPACITORS = ["XREP_XCI", "XAP_XCC", "XAN_XCC", "XAA_XCC", "XAB_XCC"]
+
+
+# Drawing
+
+LAYOUT = db.Layout()
+LAYOUT.dbu = 0.001
+LAYOUT.technology_name = "sg13g2"
+CELL = LAYOUT.create_cell(TOP)
+LAYER_INDEX = {name: LAYOUT.layer(*number) for name, number in LAYERS.items()}
+
+
+def grid(number):
+    """A coordinate on the 5 nm grid."""
+    return round(number / 0.005) * 0.005
+
+
+# Rows are drawn at their own origin, which this offset lifts into place
+OFFSET = [0.0]
+
+
+def rectangle(layer, x1, y1, x2, y2):
+    y1, y2 = y1 + OFFSET[0], y2 + OFFSET[0]
+    CELL.shapes(LAYER_INDEX[layer]).insert(
+        db.DBox(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2))))
+
+
+def place(cell, x, y, rotation=db.DTrans.R0):
+    CELL.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, grid(x), grid(y + OFFSET[0]))))
+
+
+def square(layer, x, y, size):
+    rectangle(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via_stack(x, y, bottom, top):
+    """Vias from metal index bottom to top (1 to 5) at one point, with pads that meet the minimum area."""
+    for index in range(bottom, top):
+        square(VIAS[index - 1], x, y, VIA)
+    for index in range(bottom + 1, top):
+        rectangle(METALS[index - 1], x - 0.25, y - WIRE / 2, x + 0.25, y + WIRE / 2)
+
+
+def pcell(name, **parameters):
+    return LAYOUT.create_cell(name, "SG13_dev", {key: val for key, val in parameters.items()})
+
+
+def shapes_of(cell, layer):
+    """Boxes of one layer in a PCell variant, without repeats."""
+    found = {(box.left, box.bottom, box.right, box.top) for box in
+             (shape.dbox for shape in cell.shapes(LAYER_INDEX[layer]).each())}
+    return [db.DBox(*corners) for corners in sorted(found)]
+
+
+def um(number):
+    return f"{number:.4g}u"
+
+
+class Placed:
+    """One drawn device: its terminals as (net, x, y, metal) and its extent."""
+
+    def __init__(self, left, right, top, terminals):
+        self.left, self.right, self.top, self.terminals = left, right, top, terminals
+
+
+def draw_mos(device, x0):
+    """A MOS unit with its gate strap on top, its source bar below and its drain bar on Metal2."""
+    drain, gate, source, _ = device["nets"]
+    parameters = device["parameters"]
+    width, length, fingers = value(parameters["w"]), value(parameters["l"]), int(parameters.get("ng", "1"))
+    finger = width / fingers
+    cell = pcell("nmos" if device["model"] == "sg13_lv_nmos" else "pmos",
+                 w=um(width), l=um(length), ng=str(fingers))
+    active = max(shapes_of(cell, "activ"), key=lambda box: box.area())
+    strips = [box for box in shapes_of(cell, "metal1") if box.bottom > -0.01 and box.top < finger + 0.01]
+    strips = sorted({round(box.center().x, 3): box for box in strips}.values(), key=lambda box: box.left)
+    left = x0 + 0.35 - active.left
+    place(cell, left, 0)
+
+    # Place the three riser slots
+    start = x0 + 0.35 + active.left - active.left
+    end = max(x0 + 0.35 + active.width() + 0.35, x0 + 2.1)
+    source_x, gate_x = start - 0.05, end - 0.3
+    drains = [left + box.center().x for box in strips[1::2]]
+    drain_x = min(max(sum(drains) / len(drains), source_x + 0.6), gate_x - 0.6)
+    drain_x = grid(drain_x)
+
+    # Strap the gates
+    poly = [left + box.left for box in shapes_of(cell, "gatpoly")] + [left + box.right for box in shapes_of(cell, "gatpoly")]
+    low, high = min(poly + [gate_x - 0.25]), max(poly + [gate_x + 0.25])
+    rectangle("gatpoly", low, finger + 0.12, high, finger + 0.50)
+    contact = low + 0.1
+    while contact + 0.16 <= high - 0.1:
+        rectangle("cont", contact, finger + 0.25, contact + 0.16, finger + 0.41)
+        contact += 0.36
+    rectangle("metal1", low, finger + 0.20, high, finger + 0.46)
+    via_stack(gate_x, finger + 0.33, 1, 3)
+
+    # Join the sources below
+    sources = strips[0::2]
+    for box in sources:
+        rectangle("metal1", left + box.left, -0.46, left + box.right, 0)
+    rectangle("metal1", min(left + sources[0].left, source_x - 0.25), -0.46, left + sources[-1].right, -0.20)
+    via_stack(source_x, -0.33, 1, 3)
+
+    # Join the drains on Metal2
+    middle = grid(finger / 2)
+    for x in drains:
+        rectangle("metal1", x - 0.15, middle - 0.15, x + 0.15, middle + 0.15)
+        square("via1", x, middle, VIA)
+    low, high = min(drains + [drain_x]), max(drains + [drain_x])
+    rectangle("metal2", min(low, high - 0.2) - 0.15, middle - 0.15, high + 0.15, middle + 0.15)
+    square("via2", drain_x, middle, VIA)
+
+    terminals = [(source, source_x, -0.33), (drain, drain_x, middle), (gate, gate_x, finger + 0.33)]
+    return Placed(x0, end, finger, terminals)
+
+
+def draw_resistor(device, x0):
+    """An rppd laid along x, with a riser slot at each head."""
+    first, second, _ = device["nets"]
+    parameters = device["parameters"]
+    width, length = value(parameters["w"]), value(parameters["l"])
+    cell = pcell("rppd", w=um(width), l=um(length), b="0")
+    bounds = cell.dbbox()
+    shift = x0 - (-bounds.top)
+    place(cell, shift, -bounds.left, db.DTrans.R90)
+    heads = sorted(shapes_of(cell, "metal1"), key=lambda box: box.bottom)
+    terminals = []
+    for net, head in zip((first, second), heads):
+        x, y = grid(shift - head.center().y), grid(head.center().x - bounds.left)
+        via_stack(x, y, 1, 3)
+        terminals.append((net, x, y))
+    return Placed(x0, x0 + bounds.height(), bounds.width(), terminals)
+
+
+def draw_device(name, x0):
+    """One device of the floorplan: a whole device, one of its units, or a dummy."""
+    if name == "D":
+        device = {"model": "sg13_lv_nmos", "nets": ["VSS"] * 4,
+                  "parameters": {"w": "4.8u", "l": "3.6u"}}
+    elif ":" in name:
+        base, count, _ = name.split(":")
+        device = dict(DEVICES[base])
+        parameters = dict(device["parameters"])
+        parameters["w"] = um(value(parameters["w"]) / int(count))
+        parameters["ng"] = str(int(parameters.get("ng", "1")) // int(count))
+        device["parameters"] = parameters
+    else:
+        device = DEVICES[name]
+    if device["model"] == "rppd":
+        return draw_resistor(device, x0)
+    return draw_mos(device, x0)
+
+
+def row_kind(names):
+    models = {"sg13_lv_nmos" if name == "D" else DEVICES[name.split(":")[0]]["model"] for name in names}
+    if models <= {"sg13_lv_pmos"}:
+        return "pmos"
+    if models <= {"sg13_lv_nmos", "rppd"}:
+        return "nmos"
+    raise SystemExit(f"layout: a row mixes {sorted(models)}")
+
+
+def draw_row(names, base):
+    """Devices, ties and channel of one row; returns the risers, the channel's first track and the row's top."""
+    kind = row_kind(names)
+    placed, x = [], 1.6
+    for name in names:
+        item = draw_device(name, x)
+        if any(not 0 < slot_x for _, slot_x, _ in item.terminals):
+            raise SystemExit(f"layout: {name} has a slot outside the row")
+        placed.append(item)
+        x = item.right + GAP
+    right = x - GAP + 0.5
+    height = max(item.top for item in placed)
+
+    # Tie the substrate or the well on both sides
+    tie, net = ("ptap1", "VSS") if kind == "nmos" else ("ntap1", "VDDA")
+    tall = 0.6 if kind == "nmos" else 1.0
+    ties = []
+    for y, slot in ((-1.4 - tall, 0.5), (height + 1.4, 1.1)):
+        cell = pcell(tie, w=um(right), l=um(tall))
+        place(cell, 0, y)
+        strip = max(shapes_of(cell, "metal1"), key=lambda box: box.area())
+        center = grid(y + strip.center().y)
+        via_stack(slot, center, 1, 3)
+        ties.append((net, slot, center))
+    if kind == "pmos":
+        rectangle("nwell", -0.5, -1.4 - tall - 0.4, right + 0.5, height + 1.4 + tall + 0.4)
+
+    risers = [(net, x, y + OFFSET[0]) for item in placed for net, x, y in item.terminals + ties]
+    return risers, OFFSET[0] + height + 1.4 + tall + 1.2, right, OFFSET[0] - 1.4 - tall
+
+
+def draw_capacitors(names):
+    """The MIM capacitors in one row; each plate gets a riser slot above it."""
+    x, risers, top = 1.5, [], 0.0
+    for name in names:
+        device = DEVICES[name]
+        plate, bottom = device["nets"]
+        size_x, size_y = value(device["parameters"]["w"]), value(device["parameters"]["l"])
+        place(pcell("cmim", w=um(size_x), l=um(size_y)), x, 0)
+
+        # Bring the top plate down to Metal3
+        upper = x + 1.5
+        rectangle("topmetal1", upper - 0.9, size_y - 0.5, upper + 0.9, size_y + 3.1)
+        square("topvia1", upper, size_y + 2.2, 0.42)
+        square("metal5", upper, size_y + 2.2, 1.0)
+        via_stack(upper, size_y + 2.2, 3, 5)
+        risers.append((plate, upper, size_y + 2.2 + OFFSET[0]))
+
+        # Bring the bottom plate out on a Metal5 tab
+        lower = x + size_x - 1.0
+        rectangle("metal5", lower - 0.3, size_y + 0.5, lower + 0.3, size_y + 2.5)
+        via_stack(lower, size_y + 2.2, 3, 5)
+        risers.append((bottom, lower, size_y + 2.2 + OFFSET[0]))
+
+        x += size_x + 1.2 + GAP
+        top = max(top, size_y)
+    return risers, OFFSET[0] + top + 4.0, x - GAP
+
+
+def build():
+    """Draw every row and the capacitors, then wire each net to its trunk."""
+    base, rows = 3.0, []
+    for names in floorplan():
+        OFFSET[0] = base
+        risers, channel, right, _ = draw_row(names, base)
+        nets = sorted({net for net, _, _ in risers})
+        rows.append((risers, channel, nets))
+        base = channel + len(nets) * PITCH + 3.0
+        print(f"layout: row {len(rows)} with {len(names)} devices, {right:.1f} um wide", file=sys.stderr)
+    width = max(right for right in [0] + [max(x for _, x, _ in risers) for risers, _, _ in rows]) + 2.0
+    OFFSET[0] = base
+    risers, channel, capacitors_right = draw_capacitors(CAPACITORS)
+    rows.append((risers, channel, sorted({net for net, _, _ in risers})))
+    if capacitors_right > width:
+        width = capacitors_right + 2.0
+    OFFSET[0] = 0.0
+
+    # Choose the nets that need a trunk
+    used = {}
+    for _, _, nets in rows:
+        for net in nets:
+            used[net] = used.get(net, 0) + 1
+    trunked = sorted(net for net, count in used.items() if count > 1 or net in PORTS)
+    missing = [port for port in PORTS if port not in used]
+    if missing:
+        raise SystemExit(f"layout: ports {missing} reach no device")
+    trunk_x = {net: width + index * PITCH for index, net in enumerate(trunked)}
+
+    # Run risers to their tracks
+    spans = {}
+    for risers, channel, nets in rows:
+        track = {net: channel + index * PITCH for index, net in enumerate(nets)}
+        for net, x, y in risers:
+            rectangle("metal3", x - WIRE / 2, min(y, track[net]) - WIRE / 2, x + WIRE / 2, max(y, track[net]) + WIRE / 2)
+            square("via3", x, track[net], VIA)
+        for net in nets:
+            xs = [x for name, x, _ in risers if name == net]
+            low, high = min(xs), max(xs)
+            if net in trunk_x:
+                high = trunk_x[net]
+                square("via4", high, track[net], VIA)
+                spans.setdefault(net, []).append(track[net])
+            high = max(high, low + 1.0)
+            rectangle("metal4", low - WIRE / 2, track[net] - WIRE / 2, high + WIRE / 2, track[net] + WIRE / 2)
+
+    # Draw the trunks and label the ports
+    for net, x in trunk_x.items():
+        low, high = min(spans[net]), max(max(spans[net]), min(spans[net]) + 1.0)
+        rectangle("metal5", x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2)
+        if net in PORTS:
+            rectangle("metal5_pin", x - WIRE / 2, high - WIRE / 2, x + WIRE / 2, high + WIRE / 2)
+            CELL.shapes(LAYER_INDEX["metal5_pin"]).insert(db.DText(net, db.DTrans(db.DVector(x, high))))
+    right = max(trunk_x.values()) + 2.0
+    CELL.shapes(LAYER_INDEX["boundary"]).insert(db.DBox(-1.0, 0.0, right, base + 90.0))
+    print(f"layout: {len(trunked)} trunks, cell {right:.1f} um wide", file=sys.stderr)
+
+
+# KLayout's script runner hides an exception, so report it and fail
+try:
+    build()
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    LAYOUT.write(OUTPUT)
+    print(f"layout: wrote {OUTPUT}", file=sys.stderr)
+except BaseException as problem:
+    import traceback
+    traceback.print_exc()
+    print(f"layout: failed: {problem}", file=sys.stderr)
+    os._exit(1)
