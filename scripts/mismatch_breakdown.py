@@ -77,12 +77,30 @@ class Device:
 
 
 class Netlist:
-    """A hand-written cell file, as lines and the kit devices found in them."""
+    """A hand-written cell file, as lines, its kit devices and the files it includes."""
 
-    def __init__(self, path, lines, devices):
+    def __init__(self, path, lines, devices, cells=(), includes=()):
         self.path = path
         self.lines = lines
         self.devices = devices
+        self.cells = list(cells)
+        self.includes = list(includes)
+
+    def reached(self):
+        """Subcircuit names that this file defines or includes, through every level."""
+        names = set(self.cells)
+        for include in self.includes:
+            names |= include.netlist.reached()
+        return names
+
+
+class Include:
+    """One .include line, with the path as written and the file it reads."""
+
+    def __init__(self, line, target, netlist):
+        self.line = line
+        self.target = target
+        self.netlist = netlist
 
 
 def comment_start(line):
@@ -119,10 +137,17 @@ def statement_words(lines, first, last):
     return words
 
 
-def read_netlist(path, text):
-    """Find every kit device of a cell file, and fail on what cannot be followed."""
+def read_netlist(path, text, include=None):
+    """Find every kit device of a cell file, and fail on what cannot be followed.
+
+    include(target, where) reads the file that a .include line names and gives its
+    Netlist. Without it, a file that includes another cannot be read.
+    """
     lines = text.splitlines()
     devices = []
+    cells = []
+    includes = []
+    instances = []
     cell = None
     seen = set()
     for first, last in statements(path, lines):
@@ -135,16 +160,31 @@ def read_netlist(path, text):
             if cell is not None or len(words) < 2:
                 raise BreakdownError(f"{where}: .subckt inside {cell} or without a name")
             cell = words[1].lower()
+            cells.append(cell)
             continue
         if keyword == ".ends":
             cell = None
             continue
-        if keyword in (".include", ".inc", ".lib"):
+
+        # Follow an included file
+        if keyword in (".include", ".inc"):
+            if cell is not None:
+                raise BreakdownError(f"{where}: {words[0]} inside .subckt {cell}, where its devices "
+                                     "would not sit in their own subcircuits")
+            if len(words) != 2 or first != last:
+                raise BreakdownError(f"{where}: {words[0]} is not one line of the form '.include FILE'")
+            if include is None:
+                raise BreakdownError(f"{where}: {words[0]} cannot be followed without the file's place "
+                                     "in the project")
+            target = words[1].strip("'\"")
+            includes.append(Include(first, target, include(target, where)))
+            continue
+        if keyword == ".lib":
             raise BreakdownError(f"{where}: {words[0]} brings in devices that the breakdown cannot see")
         if keyword.startswith("."):
             continue
 
-        # Read one kit device
+        # Read one kit device or subcircuit instance
         if not keyword.startswith("x"):
             raise BreakdownError(
                 f"{where}: '{words[0]}' is not a kit device instance (a line starting with X)"
@@ -154,9 +194,8 @@ def read_netlist(path, text):
         position = next((i for i, word in enumerate(words) if "=" in word), len(words))
         model = words[position - 1].lower() if position > 1 else ""
         if model not in KIT_DEVICES:
-            raise BreakdownError(
-                f"{where}: {words[0]} has model '{model}', not one of {', '.join(sorted(KIT_DEVICES))}"
-            )
+            instances.append((where, words[0], model))
+            continue
         if any(word.lower().startswith("mm_ok") for word in words):
             raise BreakdownError(f"{where}: {words[0]} already sets mm_ok")
         device = Device(cell, words[0], model, last)
@@ -166,7 +205,67 @@ def read_netlist(path, text):
         devices.append(device)
     if cell is not None:
         raise BreakdownError(f"{path}: .subckt {cell} has no .ends")
-    return Netlist(path, lines, devices)
+    netlist = Netlist(path, lines, devices, cells, includes)
+
+    # Check that every other instance is of a subcircuit that the file reaches
+    known = netlist.reached()
+    for where, name, model in instances:
+        if model not in known:
+            raise BreakdownError(
+                f"{where}: {name} has model '{model}', not one of {', '.join(sorted(KIT_DEVICES))} "
+                "nor a subcircuit that the file defines or includes"
+            )
+    return netlist
+
+
+def read_cells(root, schematics):
+    """Every file that the cell schematics are or include, each once, includes first.
+
+    The schematics are paths relative to root, and an included file is found
+    relative to the file that includes it. An include that leaves root, a missing
+    file, and one file reached under two paths fail.
+    """
+    root = Path(root).resolve()
+    paths = {}
+    netlists = {}
+    open_files = []
+
+    # Read one file and what it includes
+    def load(path, where):
+        place = Path(os.path.normpath(root / path))
+        if not place.is_relative_to(root) or not place.resolve().is_relative_to(root):
+            raise BreakdownError(f"{where}: {path} lies outside the project")
+        if not place.is_file():
+            raise BreakdownError(f"{where}: {path}: no such file")
+        name = place.relative_to(root).as_posix()
+        real = place.resolve()
+        if paths.setdefault(real, name) != name:
+            raise BreakdownError(f"{where}: {name} is the file {paths[real]} under a second path")
+        if real in open_files:
+            raise BreakdownError(f"{where}: {name} includes itself")
+        if real not in netlists:
+            open_files.append(real)
+            netlists[real] = read_netlist(
+                name, place.read_text(),
+                lambda target, line: load(
+                    Path(name).parent / os.path.expandvars(target), line))
+            open_files.pop()
+        return netlists[real]
+
+    for schematic in schematics:
+        load(Path(schematic), f"cell schematic {schematic}")
+
+    # Check that the copies can sit in one folder
+    owners = {}
+    files = {}
+    for netlist in netlists.values():
+        for cell in netlist.cells:
+            if owners.setdefault(cell, netlist.path) != netlist.path:
+                raise BreakdownError(f"subcircuit {cell} is defined in {owners[cell]} and {netlist.path}")
+        file_name = Path(netlist.path).name
+        if files.setdefault(file_name, netlist.path) != netlist.path:
+            raise BreakdownError(f"{files[file_name]} and {netlist.path} share the file name {file_name}")
+    return list(netlists.values())
 
 
 def parse_selector(group, selector):
@@ -206,7 +305,11 @@ def assign_groups(netlists, groups):
 
 
 def rewrite(netlist, keep):
-    """Text of the netlist with mm_ok=0 on every device whose key is not in keep."""
+    """Text of the netlist with mm_ok=0 on every device whose key is not in keep.
+
+    Each .include names the bare file name of what it reads, since the copies
+    sit in one folder.
+    """
     lines = list(netlist.lines)
     for device in netlist.devices:
         if device.key in keep:
@@ -215,7 +318,25 @@ def rewrite(netlist, keep):
         cut = comment_start(line)
         comment = " " + line[cut:].lstrip() if cut < len(line) else ""
         lines[device.last_line] = line[:cut].rstrip() + " mm_ok=0" + comment
+
+    # Point each include at the copy beside
+    for include in netlist.includes:
+        line = lines[include.line]
+        start = line.index(include.target, len(line) - len(line.lstrip()) + len(line.split()[0]))
+        name = Path(include.netlist.path).name
+        lines[include.line] = line[:start] + name + line[start + len(include.target):]
     return "\n".join(lines) + "\n"
+
+
+def copy_cells(netlists, keep, folder, group):
+    """Write each file's rewrite into folder, and give the copy of each by path."""
+    copies = {}
+    for netlist in netlists:
+        copy = Path(folder) / Path(netlist.path).name
+        copy.write_text(f"* Written by scripts/mismatch_breakdown.py for group {group}\n"
+                        + rewrite(netlist, keep))
+        copies[netlist.path] = copy
+    return copies
 
 
 def cell_schematics(config_path):
@@ -445,16 +566,12 @@ def main():
 
     # Read the cells and assign their devices
     _, schematics = cell_schematics(config_path)
-    netlists = []
     for cell, schematic in schematics.items():
-        source = ROOT / schematic
-        if not source.is_file():
+        if not (ROOT / schematic).is_file():
             raise BreakdownError(f"{schematic}: no such file (cell {cell})")
-        netlists.append(read_netlist(schematic, source.read_text()))
+    netlists = read_cells(ROOT, schematics.values())
     owner = assign_groups(netlists, GROUPS)
-    names = [Path(schematic).name for schematic in schematics.values()]
-    if len(set(names)) != len(names):
-        raise BreakdownError("two cell schematics share a file name")
+    print(f"read {len(netlists)} files: " + ", ".join(netlist.path for netlist in netlists), flush=True)
 
     # Check how agauss draws
     agauss = check_agauss(out / "agauss")
@@ -483,18 +600,16 @@ def main():
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
-        cells = {device.cell for netlist in netlists for device in netlist.devices}
+        cells = {cell for netlist in netlists for cell in netlist.cells}
         expected_off = dict.fromkeys(cells, 0)
         if group == ALL:
             config, devices = config_path, total
         else:
             keep = {key for key, name in owner.items() if name == group}
-            moved = {}
-            for schematic, netlist in zip(schematics.values(), netlists):
-                copy = folder / Path(schematic).name
-                copy.write_text(f"* Written by scripts/mismatch_breakdown.py for group {group}\n"
-                                + rewrite(netlist, keep))
-                moved[schematic] = str(copy.relative_to(ROOT))
+            copies = copy_cells(netlists, keep, folder, group)
+            moved = {schematic: str(copies[Path(os.path.normpath(schematic)).as_posix()].relative_to(ROOT))
+                     for schematic in schematics.values()}
+            for netlist in netlists:
                 for device in netlist.devices:
                     expected_off[device.cell] += device.key not in keep
             config = folder / Path(config_path).name

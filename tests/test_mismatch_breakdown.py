@@ -159,7 +159,10 @@ def test_unparsable_case_fails(case, message):
     (".subckt c A B\nR1 A B 1k\n.ends c\n", "'R1' is not a kit device instance"),
     (".subckt c A B\nXM1 A B B B\n+ w=1u\n.ends c\n", "XM1 has model 'b'"),
     ("XM1 A B B B sg13_lv_nmos w=1u\n", "outside any .subckt"),
-    (".subckt c A B\n.include other.sp\n.ends c\n", "brings in devices"),
+    (".subckt c A B\n.include other.sp\n.ends c\n", r"text.sp:2: .include inside .subckt c"),
+    (".include other.sp\n.subckt c A B\n.ends c\n", "cannot be followed"),
+    (".lib models.lib tt\n.subckt c A B\n.ends c\n", "brings in devices"),
+    (".subckt c A B\nXG A B nokit_cell\n.ends c\n", "XG has model 'nokit_cell'"),
     (".subckt c A B\nXM1 A B B B sg13_lv_nmos\n", "has no .ends"),
     (".subckt c A B\nXM1 A B B B sg13_lv_nmos\nxm1 A B B B sg13_lv_nmos\n.ends c\n", "appears twice"),
 ])
