@@ -10,6 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "mismatch_breakdown"
+PROJECT = CASES / "project"
 
 specification = importlib.util.spec_from_file_location(
     "mismatch_breakdown", ROOT / "scripts" / "mismatch_breakdown.py")
@@ -169,6 +170,81 @@ def test_unparsable_case_fails(case, message):
 def test_unparsable_text_fails(text, message):
     with pytest.raises(BreakdownError, match=message):
         breakdown.read_netlist("text.sp", text)
+
+
+# Included files
+
+def test_included_files_are_read_first_with_their_devices_under_their_own_cells():
+    netlists = breakdown.read_cells(PROJECT, ["circuits/amp_cell.sp"])
+    assert [netlist.path for netlist in netlists] == [
+        "circuits/pair_cell.sp", "circuits/blocks/bias_cell.sp", "circuits/amp_cell.sp"]
+    found = [(device.cell, device.name) for netlist in netlists for device in netlist.devices]
+    assert found == [
+        ("pair_cell", "XM1"), ("pair_cell", "XM2"), ("pair_cell", "XT"),
+        ("pair_cell", "XR1"), ("pair_cell", "XR2"),
+        ("bias_cell", "XP1"), ("bias_cell", "XN1"),
+        ("amp_cell", "XC1"),
+    ]
+    owner = breakdown.assign_groups(netlists, GROUPS)
+    assert owner[("amp_cell", "XC1")] == "other"
+    assert owner[("bias_cell", "XP1")] == "bias"
+
+
+def test_included_files_are_copied_beside_their_includer_with_the_rewrite(tmp_path):
+    netlists = breakdown.read_cells(PROJECT, ["circuits/amp_cell.sp"])
+    owner = breakdown.assign_groups(netlists, GROUPS)
+    keep = {key for key, name in owner.items() if name == "pair"}
+    copies = breakdown.copy_cells(netlists, keep, tmp_path, "pair")
+    assert {path: copy.name for path, copy in copies.items()} == {
+        "circuits/pair_cell.sp": "pair_cell.sp",
+        "circuits/blocks/bias_cell.sp": "bias_cell.sp",
+        "circuits/amp_cell.sp": "amp_cell.sp",
+    }
+    assert all(copy.parent == tmp_path for copy in copies.values())
+
+    # Check the switched-off devices of each copy
+    counts = breakdown.count_switched_off(tmp_path / "pair_cell.sp")
+    counts.update(breakdown.count_switched_off(tmp_path / "bias_cell.sp"))
+    counts.update(breakdown.count_switched_off(tmp_path / "amp_cell.sp"))
+    assert counts == {"pair_cell": 3, "bias_cell": 2, "amp_cell": 1}
+    pair = (tmp_path / "pair_cell.sp").read_text()
+    assert statement_of(pair, "XM2").splitlines() == ["XM2 OUTN INN S VSS sg13_lv_nmos", "+ w=4u l=1u"]
+    assert statement_of(pair, "XR1") == "XR1 OUTP VDD VSS rppd w=1u l=10u mm_ok=0"
+
+    # Check that the includes name the copies beside
+    amp = (tmp_path / "amp_cell.sp").read_text().splitlines()
+    assert amp[0] == "* Written by scripts/mismatch_breakdown.py for group pair"
+    assert ".include pair_cell.sp" in amp
+    assert '.include "bias_cell.sp" ; in a folder of its own' in amp
+    original = (PROJECT / "circuits" / "amp_cell.sp").read_text().splitlines()
+    assert len(amp) == len(original) + 1
+
+
+def test_file_that_is_a_cell_and_included_is_read_once():
+    netlists = breakdown.read_cells(PROJECT, ["circuits/amp_cell.sp", "circuits/pair_cell.sp"])
+    assert [netlist.path for netlist in netlists] == [
+        "circuits/pair_cell.sp", "circuits/blocks/bias_cell.sp", "circuits/amp_cell.sp"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing_include.sp", r"circuits/missing_include.sp:3: circuits/no_such_cell.sp: no such file"),
+    ("outside_include.sp", r"circuits/outside_include.sp:3: .*cells.sp lies outside the project"),
+    ("twice_include.sp", r"circuits/twice_include.sp:4: circuits/pair_alias.sp is the file "
+                         r"circuits/pair_cell.sp under a second path"),
+    ("self_include.sp", r"circuits/self_include.sp:3: circuits/self_include.sp includes itself"),
+    ("unknown_instance.sp", r"circuits/unknown_instance.sp:7: XBIAS has model 'bias_cell', not one of"),
+    ("name_clash.sp", r"circuits/pair_cell.sp and circuits/blocks/pair_cell.sp share the file name"),
+    ("defined_twice.sp", r"subcircuit pair_cell is defined in circuits/pair_cell.sp and "
+                         r"circuits/defined_twice.sp"),
+])
+def test_include_that_cannot_be_followed_fails(case, message):
+    with pytest.raises(BreakdownError, match=message):
+        breakdown.read_cells(PROJECT, [f"circuits/{case}"])
+
+
+def test_cell_schematic_outside_the_project_fails():
+    with pytest.raises(BreakdownError, match="lies outside the project"):
+        breakdown.read_cells(PROJECT, ["../cells.sp"])
 
 
 # Configuration copy
