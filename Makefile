@@ -5,6 +5,8 @@ CONFIG := signoff/dawva.toml
 CTRL := build/ctrl/dawva_ctrl.sp
 AMP_CONFIG := signoff/dawva_amp.toml
 GDS := build/layout/dawva_amp.gds
+MAGIC_NETLIST := build/extracted/dawva_amp.spice
+MERGED_NETLIST := build/extracted/dawva_amp_merged.spice
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 J ?= 4
@@ -12,7 +14,7 @@ STUDIES := studies/dawva_studies.toml
 CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_low,ss_cold_passive_bcs,ff_hot_passive_wcs,tt_passive_wcs,tt_passive_bcs
 CROSSING_BENCHES := ac loop_aux loop_replica loop_cmfb thd powerdown
 
-.PHONY: all ctrl layout logic test pytest signoff mismatch-breakdown wakeup-mismatch crossings clean
+.PHONY: all ctrl layout extract logic test pytest signoff mismatch-breakdown wakeup-mismatch crossings clean
 
 # Run the whole macro at typical
 all: $(CTRL)
@@ -30,6 +32,19 @@ layout: $(GDS)
 $(GDS): layout/dawva_amp.py circuits/dawva_amp.sp circuits/dawva_gm.sp circuits/dawva_aux.sp circuits/dawva_aux_replica.sp circuits/dawva_replica.sp circuits/dawva_cmfb.sp
 	klayout -zz -r layout/dawva_amp.py -rd out=$(GDS)
 
+# Extract the drawn core and merge its parallel fingers
+# signoff extract refuses a configuration whose netlist is not built yet, so
+# it reads a copy without the extracted key.
+extract: $(MERGED_NETLIST)
+
+$(MAGIC_NETLIST): $(GDS) $(AMP_CONFIG)
+	mkdir -p build/extracted
+	sed '/^extracted = /d' $(AMP_CONFIG) > build/extracted/dawva_amp_magic.toml
+	signoff extract build/extracted/dawva_amp_magic.toml dawva_amp --out build/signoff/extract
+
+$(MERGED_NETLIST): $(MAGIC_NETLIST) scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py $(MAGIC_NETLIST) $@
+
 # Run the sequencer's Icarus benches
 logic:
 	bash scripts/run_logic.sh
@@ -40,7 +55,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(CTRL) $(GDS)
+signoff: $(CTRL) $(MERGED_NETLIST)
 	@echo "signoff/pending lists what is still open:"
 	@cat signoff/pending
 	signoff run $(AMP_CONFIG)

@@ -40,7 +40,35 @@ def parse_arguments():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", help="GDS file to measure")
     parser.add_argument("--cell", help="top cell, needed when the file has several")
+    parser.add_argument("--netlist", help="SPICE netlist of the same cell, whose ports the GDS labels must equal")
     return parser.parse_args()
+
+
+def netlist_ports(path, name):
+    """Ports of the subcircuit name in a SPICE netlist, continuation lines joined."""
+    if not path.is_file():
+        raise RuleError(f"no such netlist {path}")
+    statements = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    for statement in statements:
+        words = statement.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return set(words[2:])
+    raise RuleError(f"{path} has no subcircuit {name}")
+
+
+def label_names(cell):
+    """Text labels drawn in the top cell itself."""
+    layout = cell.layout()
+    names = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each(db.Shapes.STexts):
+            names.add(shape.text_string)
+    return names
 
 
 def load_top(path, name):
@@ -168,9 +196,17 @@ def figure_name(rule):
     return rule.lower().replace(".", "_") + "_violations"
 
 
-def measure(path, name):
+def measure(path, name, netlist=None):
     layout, cell = load_top(path, name)
     progress(f"measuring cell {cell.name} of {path}, database unit {layout.dbu} um")
+
+    # Check that the GDS is the cell that the netlist describes
+    if netlist is not None:
+        ports, labels = netlist_ports(netlist, cell.name), label_names(cell)
+        if ports != labels:
+            raise RuleError(f"the labels of {cell.name} differ from the ports in {netlist}: "
+                            f"unlabelled {sorted(ports - labels)}, not ports {sorted(labels - ports)}")
+        progress(f"the {len(ports)} labels of {cell.name} equal the ports in {netlist}")
     flat = FlatLayout(layout, cell)
 
     # Refuse a layout with nothing on the measured layers
@@ -190,7 +226,8 @@ def measure(path, name):
 def main():
     arguments = parse_arguments()
     try:
-        figures = measure(Path(arguments.gds), arguments.cell)
+        netlist = Path(arguments.netlist) if arguments.netlist else None
+        figures = measure(Path(arguments.gds), arguments.cell, netlist)
     except RuleError as error:
         print(f"rules: error: {error}", file=sys.stderr)
         return 1

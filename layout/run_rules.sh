@@ -5,5 +5,8 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 gds=build/layout/dawva_amp.gds
-echo "run_rules: measuring $gds" >&2
-python3 layout/rules.py "$gds" --cell dawva_amp
+netlist=${SIGNOFF_NETLIST:?run_rules needs SIGNOFF_NETLIST, the netlist of the cell it measures}
+
+# Measure the GDS whose labels are the ports of the signed-off netlist
+echo "run_rules: measuring $gds against $netlist" >&2
+python3 layout/rules.py "$gds" --cell dawva_amp --netlist "$netlist"

@@ -239,3 +239,46 @@ def test_two_top_cells_without_a_name_fail(tmp_path):
     path = tmp_path / "two.gds"
     layout.write(str(path))
     assert_refused(run_rules(path), "2 top cells")
+
+
+# Labels against the netlist's ports
+
+def labelled_gds(path, labels):
+    """A cell with one Metal1 line and a text label on Metal5 for each name."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("dawva_amp")
+    top.shapes(layout.layer(*METAL1)).insert(db.DBox(0, 0, 1, 1))
+    for index, name in enumerate(labels):
+        top.shapes(layout.layer(67, 2)).insert(db.DText(name, db.DTrans(db.DVector(index, 0))))
+    layout.write(str(path))
+    return path
+
+
+def netlist(path, ports):
+    path.write_text(".subckt dawva_amp " + " ".join(ports[:2]) + "\n+ " + " ".join(ports[2:]) + "\nR1 A B 1k\n.ends\n")
+    return path
+
+
+def test_labels_equal_to_the_netlist_ports_pass(tmp_path):
+    gds = labelled_gds(tmp_path / "labelled.gds", ["INP", "INN", "VSS"])
+    result = run_rules(gds, "--cell", "dawva_amp", "--netlist", str(netlist(tmp_path / "cell.spice", ["INP", "INN", "VSS"])))
+    assert result.returncode == 0, result.stderr
+
+
+def test_a_port_without_a_label_fails(tmp_path):
+    gds = labelled_gds(tmp_path / "labelled.gds", ["INP", "VSS"])
+    result = run_rules(gds, "--cell", "dawva_amp", "--netlist", str(netlist(tmp_path / "cell.spice", ["INP", "INN", "VSS"])))
+    assert_refused(result, "unlabelled ['INN']")
+
+
+def test_a_netlist_without_the_cell_fails(tmp_path):
+    gds = labelled_gds(tmp_path / "labelled.gds", ["INP"])
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt other INP\n.ends\n")
+    assert_refused(run_rules(gds, "--cell", "dawva_amp", "--netlist", str(other)), "no subcircuit dawva_amp")
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    gds = labelled_gds(tmp_path / "labelled.gds", ["INP"])
+    assert_refused(run_rules(gds, "--cell", "dawva_amp", "--netlist", str(tmp_path / "absent.spice")), "no such netlist")
