@@ -23,7 +23,8 @@ VIAS = ["via1", "via2", "via3", "via4"]
 
 # Wiring pitch and widths, in um
 WIRE = 0.30
-PITCH = 0.60
+PITCH = 0.80
+TRUNK_PITCH = 1.00
 VIA = 0.19
 GAP = 0.80
 TAP = 0.60
@@ -145,14 +146,41 @@ def array_rows():
     return rows
 
 
+def main_aux_rows(aux):
+    return [
+        [f"{aux}_XR1", f"{aux}_XR2"],
+        units((f"{aux}_XSP", f"{aux}_XSM"), 2, "ABBA") + [f"{aux}_XRB", f"{aux}_XTS"],
+        [f"{aux}_XFT", f"{aux}_XKP", f"{aux}_XKM", f"{aux}_XCP", f"{aux}_XCM"],
+        [f"{aux}_XTD", f"{aux}_XTL"] + units((f"{aux}_XIP", f"{aux}_XIM"), 8, "ABBAABBAABBAABBA")
+        + [f"{aux}_XMD", f"{aux}_XMO"],
+    ]
+
+
+def replica_aux_rows(aux):
+    return [
+        units((f"{aux}_XSP", f"{aux}_XSM"), 4, "ABBA"),
+        units((f"{aux}_XSM", f"{aux}_XSP"), 4, "ABBA"),
+        [f"{aux}_XMD", f"{aux}_XMO"],
+        units((f"{aux}_XIP", f"{aux}_XIM"), 5, "ABBAABBAAB") + [f"{aux}_XIR"],
+        [f"{aux}_XRB", f"{aux}_XCP", f"{aux}_XCM"],
+    ]
+
+
 def floorplan():
-    """Rows from the bottom of the cell to its top."""
-    rows = array_rows()
+    """Rows from the bottom of the cell to its top.
+
+    The auxiliary amplifiers sit on both sides of the array and of the cascode
+    row, so that the triode drains and the cascode gates stay short.
+    """
+    rows = main_aux_rows("XAP") + replica_aux_rows("XAA")
+    array = len(rows)
+    rows += array_rows()
+    rows.append(["XGM_XCP", "XGM_XCN", "XREP_XKA", "XREP_XKB", "XGM_XMCP", "XGM_XMCN", "XGM_XMP", "XGM_XMN",
+                 "XREP_XIBC", "XREP_XIB", "XREP_XF"])
+    rows += replica_aux_rows("XAB")[::-1] + main_aux_rows("XAN")[::-1]
     rows += [
-        ["XGM_XCP", "XGM_XCN", "XGM_XMCP", "XGM_XMCN", "XGM_XMP", "XGM_XMN",
-         "XREP_XKA", "XREP_XKB", "XREP_XIBC", "XREP_XIB", "XREP_XF"],
-        units(("XGM_XLP", "XGM_XLN"), 8, "ABBAABBAABBAABBA"),
         units(("XGM_XKP", "XGM_XKN"), 8, "ABBAABBAABBAABBA"),
+        units(("XGM_XLP", "XGM_XLN"), 8, "ABBAABBAABBAABBA"),
         ["XCM_XNB", "XCM_XT1", "XCM_XT2", "XCM_XD1", "XCM_XD2", "XCM_XN3C", "XCM_XN3",
          "XREP_XNTC", "XREP_XNT", "XREP_XNLC", "XREP_XNL"],
         units(("XREP_XPA", "XREP_XPX"), 2, "ABBA") + units(("XREP_XQA", "XREP_XQX"), 2, "ABBA")
@@ -162,25 +190,9 @@ def floorplan():
         ["XREP_XRSP", "XREP_XRSN"],
         [f"XREP_XRA{index}" for index in range(1, 9)] + [f"XREP_XRB{index}" for index in range(1, 9)]
         + ["XREP_XRF"],
+        ["XAA_XRZ", "XAB_XRZ"],
     ]
-    for aux in ("XAP", "XAN"):
-        rows += [
-            units((f"{aux}_XSP", f"{aux}_XSM"), 2, "ABBA") + [f"{aux}_XRB", f"{aux}_XTS"],
-            [f"{aux}_XFT", f"{aux}_XKP", f"{aux}_XKM", f"{aux}_XCP", f"{aux}_XCM"],
-            [f"{aux}_XTD", f"{aux}_XTL"] + units((f"{aux}_XIP", f"{aux}_XIM"), 8, "ABBAABBAABBAABBA")
-            + [f"{aux}_XMD", f"{aux}_XMO"],
-            [f"{aux}_XR1", f"{aux}_XR2"],
-        ]
-    for aux in ("XAA", "XAB"):
-        rows += [
-            units((f"{aux}_XSP", f"{aux}_XSM"), 4, "ABBA"),
-            units((f"{aux}_XSM", f"{aux}_XSP"), 4, "ABBA"),
-            [f"{aux}_XRB", f"{aux}_XCP", f"{aux}_XCM"],
-            units((f"{aux}_XIP", f"{aux}_XIM"), 5, "ABBAABBAAB") + [f"{aux}_XIR"],
-            [f"{aux}_XMD", f"{aux}_XMO"],
-        ]
-    rows.append(["XAA_XRZ", "XAB_XRZ"])
-    return rows
+    return rows, array
 
 
 CAPACITORS = ["XREP_XCI", "XAP_XCC", "XAN_XCC", "XAA_XCC", "XAB_XCC"]
@@ -378,51 +390,58 @@ def draw_row(names, base):
     return risers, OFFSET[0] + height + 1.4 + tall + 1.2, right, OFFSET[0] - 1.4 - tall
 
 
-def draw_capacitors(names):
-    """The MIM capacitors in one row; each plate gets a riser slot above it."""
-    x, risers, top = 1.5, [], 0.0
+def capacitor_nets(names):
+    return sorted({net for name in names for net in DEVICES[name]["nets"]})
+
+
+def draw_capacitors(names, lift):
+    """The MIM capacitors in one row, lift above their channel; each plate comes down to a riser slot."""
+    x, risers = 1.5, []
     for name in names:
         device = DEVICES[name]
         plate, bottom = device["nets"]
         size_x, size_y = value(device["parameters"]["w"]), value(device["parameters"]["l"])
-        place(pcell("cmim", w=um(size_x), l=um(size_y)), x, 0)
+        place(pcell("cmim", w=um(size_x), l=um(size_y)), x, lift)
 
         # Bring the top plate down to Metal3
         upper = x + 1.5
-        rectangle("topmetal1", upper - 0.9, size_y - 0.5, upper + 0.9, size_y + 3.1)
-        square("topvia1", upper, size_y + 2.2, 0.42)
-        square("metal5", upper, size_y + 2.2, 1.0)
-        via_stack(upper, size_y + 2.2, 3, 5)
-        risers.append((plate, upper, size_y + 2.2 + OFFSET[0]))
+        rectangle("topmetal1", upper - 0.9, lift + 0.5, upper + 0.9, lift - 3.1)
+        square("topvia1", upper, lift - 2.2, 0.42)
+        square("metal5", upper, lift - 2.2, 1.0)
+        via_stack(upper, lift - 2.2, 3, 5)
+        risers.append((plate, upper, lift - 2.2 + OFFSET[0]))
 
         # Bring the bottom plate out on a Metal5 tab
         lower = x + size_x - 1.0
-        rectangle("metal5", lower - 0.3, size_y + 0.5, lower + 0.3, size_y + 2.5)
-        via_stack(lower, size_y + 2.2, 3, 5)
-        risers.append((bottom, lower, size_y + 2.2 + OFFSET[0]))
+        rectangle("metal5", lower - 0.3, lift - 0.5, lower + 0.3, lift - 2.5)
+        via_stack(lower, lift - 2.2, 3, 5)
+        risers.append((bottom, lower, lift - 2.2 + OFFSET[0]))
 
         x += size_x + 1.2 + GAP
-        top = max(top, size_y)
-    return risers, OFFSET[0] + top + 4.0, x - GAP
+    return risers, x - GAP
 
 
 def build():
     """Draw every row and the capacitors, then wire each net to its trunk."""
     base, rows = 3.0, []
-    for names in floorplan():
+    plan, array = floorplan()
+    for names in plan:
         OFFSET[0] = base
         risers, channel, right, _ = draw_row(names, base)
         nets = sorted({net for net, _, _ in risers})
         rows.append((risers, channel, nets))
         base = channel + len(nets) * PITCH + 3.0
         print(f"layout: row {len(rows)} with {len(names)} devices, {right:.1f} um wide", file=sys.stderr)
-    width = max(right for right in [0] + [max(x for _, x, _ in risers) for risers, _, _ in rows]) + 2.0
     OFFSET[0] = base
-    risers, channel, capacitors_right = draw_capacitors(CAPACITORS)
-    rows.append((risers, channel, sorted({net for net, _, _ in risers})))
-    if capacitors_right > width:
-        width = capacitors_right + 2.0
+    nets = capacitor_nets(CAPACITORS)
+    risers, _ = draw_capacitors(CAPACITORS, len(nets) * PITCH + 3.0)
+    rows.append((risers, base, nets))
     OFFSET[0] = 0.0
+
+    # Run the trunks on Metal5 over the devices, just right of the array, so
+    # that the narrow rows keep short tracks. Only the capacitors use Metal5
+    # otherwise, and they sit above every track.
+    width = max(max(x for _, x, _ in risers) for risers, _, _ in rows[array:array + 6]) + 2.0
 
     # Choose the nets that need a trunk
     used = {}
@@ -433,7 +452,7 @@ def build():
     missing = [port for port in PORTS if port not in used]
     if missing:
         raise SystemExit(f"layout: ports {missing} reach no device")
-    trunk_x = {net: width + index * PITCH for index, net in enumerate(trunked)}
+    trunk_x = {net: width + index * TRUNK_PITCH for index, net in enumerate(trunked)}
 
     # Run risers to their tracks
     spans = {}
@@ -446,8 +465,8 @@ def build():
             xs = [x for name, x, _ in risers if name == net]
             low, high = min(xs), max(xs)
             if net in trunk_x:
-                high = trunk_x[net]
-                square("via4", high, track[net], VIA)
+                low, high = min(low, trunk_x[net]), max(high, trunk_x[net])
+                square("via4", trunk_x[net], track[net], VIA)
                 spans.setdefault(net, []).append(track[net])
             high = max(high, low + 1.0)
             rectangle("metal4", low - WIRE / 2, track[net] - WIRE / 2, high + WIRE / 2, track[net] + WIRE / 2)
@@ -459,8 +478,9 @@ def build():
         if net in PORTS:
             rectangle("metal5_pin", x - WIRE / 2, high - WIRE / 2, x + WIRE / 2, high + WIRE / 2)
             CELL.shapes(LAYER_INDEX["metal5_pin"]).insert(db.DText(net, db.DTrans(db.DVector(x, high))))
-    right = max(trunk_x.values()) + 2.0
-    CELL.shapes(LAYER_INDEX["boundary"]).insert(db.DBox(-1.0, 0.0, right, base + 90.0))
+    right = max([max(trunk_x.values())] + [max(x for _, x, _ in risers) for risers, _, _ in rows]) + 2.0
+    top = base + len(nets) * PITCH + 3.0 + max(value(DEVICES[name]["parameters"]["l"]) for name in CAPACITORS) + 1.0
+    CELL.shapes(LAYER_INDEX["boundary"]).insert(db.DBox(-1.0, 0.0, right, top))
     print(f"layout: {len(trunked)} trunks, cell {right:.1f} um wide", file=sys.stderr)
 
 
