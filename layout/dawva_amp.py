@@ -23,8 +23,8 @@ VIAS = ["via1", "via2", "via3", "via4"]
 
 # Wiring pitch and widths, in um
 WIRE = 0.30
-PITCH = 0.80
-TRUNK_PITCH = 1.00
+PITCH = 1.00
+TRUNK_PITCH = 1.40
 VIA = 0.19
 GAP = 0.80
 TAP = 0.60
@@ -175,16 +175,15 @@ def floorplan():
     rows = main_aux_rows("XAP") + replica_aux_rows("XAA")
     array = len(rows)
     rows += array_rows()
-    rows.append(["XGM_XCP", "XGM_XCN", "XREP_XKA", "XREP_XKB", "XGM_XMCP", "XGM_XMCN", "XGM_XMP", "XGM_XMN",
-                 "XREP_XIBC", "XREP_XIB", "XREP_XF"])
+    rows.append(["XGM_XCP", "XGM_XCN", "XREP_XKA", "XREP_XKB", "XREP_XIBC", "XREP_XIB", "XREP_XF"])
     rows += replica_aux_rows("XAB")[::-1] + main_aux_rows("XAN")[::-1]
     rows += [
         units(("XGM_XKP", "XGM_XKN"), 8, "ABBAABBAABBAABBA"),
         units(("XGM_XLP", "XGM_XLN"), 8, "ABBAABBAABBAABBA"),
-        ["XCM_XNB", "XCM_XT1", "XCM_XT2", "XCM_XD1", "XCM_XD2", "XCM_XN3C", "XCM_XN3",
-         "XREP_XNTC", "XREP_XNT", "XREP_XNLC", "XREP_XNL"],
-        units(("XREP_XPA", "XREP_XPX"), 2, "ABBA") + units(("XREP_XQA", "XREP_XQX"), 2, "ABBA")
-        + ["XREP_XPT", "XREP_XQT", "XREP_XDL", "XREP_XDLC", "XCM_XP1", "XCM_XP2", "XCM_XP3"],
+        ["XGM_XMCP", "XGM_XMP", "XCM_XN3C", "XCM_XN3", "XCM_XD1", "XCM_XT1", "XCM_XNB", "XCM_XT2", "XCM_XD2",
+         "XGM_XMN", "XGM_XMCN", "XREP_XNTC", "XREP_XNT", "XREP_XNLC", "XREP_XNL"],
+        ["XCM_XP3", "XCM_XP1", "XCM_XP2"] + units(("XREP_XPA", "XREP_XPX"), 2, "ABBA")
+        + units(("XREP_XQA", "XREP_XQX"), 2, "ABBA") + ["XREP_XPT", "XREP_XQT", "XREP_XDL", "XREP_XDLC"],
         ["XREP_XIT", "XREP_XITC", "XREP_XIX", "XREP_XIXC", "XREP_XIR1", "XREP_XIR2", "XREP_XIR3",
          "XREP_XIR4", "XREP_XIR5", "XREP_XIR6", "XREP_XIRC"],
         ["XREP_XRSP", "XREP_XRSN"],
@@ -438,11 +437,6 @@ def build():
     rows.append((risers, base, nets))
     OFFSET[0] = 0.0
 
-    # Run the trunks on Metal5 over the devices, just right of the array, so
-    # that the narrow rows keep short tracks. Only the capacitors use Metal5
-    # otherwise, and they sit above every track.
-    width = max(max(x for _, x, _ in risers) for risers, _, _ in rows[array:array + 6]) + 2.0
-
     # Choose the nets that need a trunk
     used = {}
     for _, _, nets in rows:
@@ -452,7 +446,23 @@ def build():
     missing = [port for port in PORTS if port not in used]
     if missing:
         raise SystemExit(f"layout: ports {missing} reach no device")
-    trunk_x = {net: width + index * TRUNK_PITCH for index, net in enumerate(trunked)}
+    # Place each trunk on Metal5 over its own devices, on the free slot nearest
+    # the middle of its risers, so that its tracks need no extension. Only the
+    # capacitors use Metal5 otherwise, and they sit above every track.
+    where = {}
+    for risers, _, _ in rows:
+        for net, x, _ in risers:
+            where.setdefault(net, []).append(x)
+    taken, trunk_x = set(), {}
+    for net in sorted(trunked, key=lambda net: (max(where[net]) - min(where[net]), net)):
+        middle = sorted(where[net])[len(where[net]) // 2]
+        slot = max(1, round(middle / TRUNK_PITCH))
+        for step in range(10000):
+            choice = slot + (step + 1) // 2 * (1 if step % 2 else -1)
+            if choice >= 1 and choice not in taken:
+                break
+        taken.add(choice)
+        trunk_x[net] = choice * TRUNK_PITCH
 
     # Run risers to their tracks
     spans = {}
