@@ -36,12 +36,12 @@ xadc outp outn 0 bench_adc_load
 * The drawn core's devices lose their names in extraction, so copies in the
 * bench, without mismatch, take the terminal voltages of replica A and of the
 * CMFB's two diode loads and report their state.
-emonitor_ga monitor_ga 0 xdut.xamp.xrep.ga 0 1
+emonitor_ga monitor_ga 0 xdut.xamp.ga 0 1
 emonitor_da monitor_da 0 xdut.xamp.da 0 1
 xmonitor_a monitor_da monitor_ga 0 0 sg13_lv_nmos w=4.8u l=3.6u as=1.63p ad=1.63p ps=10.3u pd=10.3u mm_ok=0
 emonitor_supply monitor_supply 0 xdut.vdda 0 1
-emonitor_d1 monitor_d1 0 xdut.xamp.xcm.d1 0 1
-emonitor_d2 monitor_d2 0 xdut.xamp.xcm.d2 0 1
+emonitor_d1 monitor_d1 0 xdut.xamp.cmfb_d1 0 1
+emonitor_d2 monitor_d2 0 xdut.xamp.cmfb_d2 0 1
 vmonitor_m monitor_d1 monitor_m 0
 vmonitor_vocm monitor_d2 monitor_vocm 0
 xmonitor_m monitor_m monitor_d1 monitor_supply monitor_supply sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u mm_ok=0

@@ -41,21 +41,21 @@ iprobe probep proben dc 100u
 xprobe probep proben vocm s0 s1 s2 0 dawva_load
 
 .control
-save code outp outn inp inn probep proben xdut.xamp.xrep.gb xdut.xamp.xrep.ga xdut.xamp.dp xdut.xamp.dn xdut.xamp.da xdut.xamp.db
+save code outp outn inp inn probep proben xdut.xamp.gb xdut.xamp.ga xdut.xamp.dp xdut.xamp.dn xdut.xamp.da xdut.xamp.db
 op
 let nominal = 10 ^ (4 * v(code) / 20)
 
 * Take the resistor ratio
 let r_half = (v(proben) - v(probep)) / 200e-6
 let i_rref = (@n.xdut.xamp.xrep.xit.nsg13_lv_pmos[ids] + @n.xdut.xamp.xrep.xib.nsg13_lv_nmos[ids]) / 2
-let rref = (v(xdut.xamp.xrep.gb) - v(xdut.xamp.xrep.ga)) / i_rref
+let rref = (v(xdut.xamp.gb) - v(xdut.xamp.ga)) / i_rref
 let resistor_ratio = 16 * r_half / rref / nominal
 
 * Take the main and replica transconductances
 * The 16 units of a side are alike without mismatch, so one unit stands for them
 let gm_main = 8 * (@n.xdut.xamp.xgm.xtp1.nsg13_lv_nmos[gm] + @n.xdut.xamp.xgm.xtn1.nsg13_lv_nmos[gm])
 let i_difference = @n.xdut.xamp.xrep.xtb.nsg13_lv_nmos[ids] - @n.xdut.xamp.xrep.xta.nsg13_lv_nmos[ids]
-let chord = i_difference / (v(xdut.xamp.xrep.gb) - v(xdut.xamp.xrep.ga))
+let chord = i_difference / (v(xdut.xamp.gb) - v(xdut.xamp.ga))
 let tangent_over_chord = gm_main / (16 * chord)
 let chord_times_rref = chord * rref
 

@@ -65,7 +65,7 @@ xadc4 outp4 outn4 0 bench_adc_load
 xadc5 outp5 outn5 0 bench_adc_load
 
 * Rail starts
-.ic v(xdut2.xamp.xrep.x)=0 v(xdut3.xamp.xrep.x)={vdd}
+.ic v(xdut2.xamp.x)=0 v(xdut3.xamp.x)={vdd}
 .ic v(outp4)=0 v(outn4)=0 v(outp5)={vdd} v(outn5)={vdd}
 
 .else

@@ -24,10 +24,10 @@ XAP VDSREF DP CGP IBA1 VDDA VSS dawva_aux
 XAN VDSREF DN CGN IBA2 VDDA VSS dawva_aux
 
 * Replica loop and its auxiliary amplifiers
-XREP INP INN VDSREF VBL DA DB CGA_LOOP CGB_LOOP IREF VBNC VBP VBPC VDDA VSS dawva_replica
+XREP INP INN VDSREF VBL DA DB CGA_LOOP CGB_LOOP IREF VBNC VBP VBPC GA GB X VDDA VSS dawva_replica
 XAA VDSREF_LOOP DA CGA IBA3 VDDA VSS dawva_aux_replica
 XAB VDSREF_LOOP DB CGB IBA4 VDDA VSS dawva_aux_replica
 
 * Common-mode feedback
-XCM M VOCM VBT IBC VBNC VDDA VSS dawva_cmfb
+XCM M VOCM VBT IBC VBNC CMFB_D1 CMFB_D2 VDDA VSS dawva_cmfb
 .ends dawva_amp

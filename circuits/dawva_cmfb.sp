@@ -7,7 +7,9 @@
 * tracking loads carry above the main branch. The pair has no degeneration,
 * so each trim sink moves by 0.35 to 0.37 mS times the error at M, against
 * 0.13 mS with the 20 kohm degeneration that the pair first had.
-.subckt dawva_cmfb M VOCM VBT IBIAS VBNC VDDA VSS
+* D1 and D2 are ports only so that benches reach them by one name in the
+* schematic and in the extracted core.
+.subckt dawva_cmfb M VOCM VBT IBIAS VBNC D1 D2 VDDA VSS
 
 * Take the bias current
 XNB IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u

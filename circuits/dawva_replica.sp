@@ -8,7 +8,9 @@
 * where I_B - I_A = I_REF, so each replica device has gm = 1/Rref.
 * Half a copy of I_A and three eighths of a copy of I_REF make VBL, the
 * gate of the tracking loads.
-.subckt dawva_replica INP INN VDSREF VBL DA DB CGA CGB VBN VBNC VBP VBPC VDDA VSS
+* GA, GB and X are ports only so that benches reach them by one name in the
+* schematic and in the extracted core.
+.subckt dawva_replica INP INN VDSREF VBL DA DB CGA CGB VBN VBNC VBP VBPC GA GB X VDDA VSS
 
 * Sense input common mode
 * 40 kohm each, so an I_REF imbalance of 1% moves CMI by only 2 mV

@@ -521,7 +521,7 @@ def check_agauss(folder):
 
 def simulate(config, out, jobs, log):
     """Run the row's bench at its corner and samples into out."""
-    command = ["signoff", "sim", str(config), BENCH, "--corner", CORNER,
+    command = ["signoff", "sim", str(config), BENCH, "--schematic", "--corner", CORNER,
                "--samples", str(SAMPLES), "-j", str(jobs), "--out", str(out)]
     with open(log, "w") as handle:
         handle.write(" ".join(command) + "\n")

@@ -1,0 +1,3 @@
++ w=2u
+.subckt pair A G VSS
+.ends
