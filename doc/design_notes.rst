@@ -530,6 +530,65 @@ Time step lost at CLK edges
    now put 20 fF of pin and wire on CLK and 200 fF on the reference line, and
    the three benches run to the end at tt, ss_cold and ff_hot.
 
+Drawn core
+----------
+
+The first GDS from ``layout/dawva_amp.py`` failed DRC on four rules. A
+single-finger device's drain bar on Metal2 was a 0.3 um square, below the
+0.144 um2 minimum area, so the bar is now at least 0.5 um long. The Via1 of
+each tie's riser sat 0.045 um from the end of the tie's Metal1 strip, inside
+the endcap enclosure, so the riser slots moved inward. The Rref segments
+were 4.593 um long, off the 5 nm grid, which put their PCells' polysilicon,
+contacts and implants off grid. They are now 4.595 um in the schematic and
+the layout. That lengthens both halves of Rref by 0.04% and moves the gain
+by about 0.004 dB.
+
+When the trunks first moved from the right edge into the rows, each track
+was cut at its trunk, so a riser beyond the trunk had no track under its
+Via3. LVS found 170 nets against 89. Each track now spans all its risers
+and its trunk.
+
+The first extraction cost the loops much of their margin. At tt the main
+auxiliary loops fell to 55 degrees, replica aux loop B to 52.5 and the CMFB
+at ss_cold and 12 dB to 57. Every net ran on a track to a trunk region at
+the far right of the widest row, so the triode drain DP carried 510 fF of
+wiring, and the cascode gates CGA_LOOP and CGB_LOOP, on neighbouring tracks
+for over 100 um, were coupled by 27 fF. The auxiliary amplifiers now sit on
+both sides of the input array and the cascode row, the CMFB and the trim
+sinks sit beside the loads, and each trunk runs on Metal5 over its own
+devices, on the free slot nearest the middle of its risers. The track pitch
+went from 0.6 to 1.0 um and the trunk pitch to 1.4 um. DP now carries
+125 fF and the two cascode gates 5 fF of coupling. The margins on the
+extracted core are in the README.
+
+Magic extracts each finger as its own device, so the extracted core has
+532 MOS devices where the schematic has about 150. The wakeup bench at tt
+took 14.4 minutes on it, against 7.5 on the schematic. ``make extract``
+therefore merges each group of parallel fingers, those with the same gate,
+bulk, source and drain nets and length, into one device with the summed
+width, ``ng`` the finger count, and each junction's area and perimeter on
+the node that it belongs to. Devices whose four terminals are all one net,
+the dummies, are left out. Every capacitor stays. The merged netlist has
+101 devices and ran the same wake-up in 8.7 minutes. The kit scales each
+device's threshold mismatch with its whole area, so one merged device of 16
+input units draws the same spread as the mean of 16 units. signoff takes
+this netlist through the cell's ``extracted`` key and compares it with the
+schematic.
+
+The ac bench read replica A's saturation voltage and the CMFB pair's
+currents from device parameters, and the startup bench set the integrating
+node by its hierarchical name. Extraction renames both the devices and the
+nets inside the blocks, so the monitors read a floating node, 1.06 for
+VDS over VDSsat. The replica gates GA and GB, the integrating node X and
+the CMFB's diode nodes are now ports of their blocks, joined at the drawn
+core's own level, where the schematic and the extraction give them the same
+name. The ac bench copies their voltages onto devices of its own without
+mismatch and reads those.
+
+In the analog configuration, listing the bias block and the load string as
+cells with no layout left the bandwidth row unmeasured, so the ac bench
+reads their schematics itself and only dawva_amp is listed there.
+
 Crossings
 ---------
 

@@ -36,7 +36,10 @@ rppd resistors.
                                                      +-------------------+
 ```
 
-The core, `dawva_core`, holds every analog block. `dawva` adds the
+The core, `dawva_core`, holds every analog block. Inside it, `dawva_amp`
+holds the transconductor, the four auxiliary amplifiers, the replica loop and
+the CMFB, and it is the drawn and extracted part of the macro. The bias
+block and the load string around it stay schematic. `dawva` adds the
 synthesised sequencer. Each block is a hand-written SPICE subcircuit under
 `circuits/`, and the sequencer is `rtl/dawva_ctrl.sv`.
 
@@ -61,6 +64,39 @@ off inside the macro. When PD falls, the sequencer synchronises the release,
 enables the bias and shorts OUTP to OUTN for 56 clock cycles. It
 then releases the short, waits 4 more cycles and asserts READY. A new gain
 code is taken only after two successive samples of both pins agree.
+
+## Layout
+
+`layout/dawva_amp.py` draws `dawva_amp` from the kit's PCells with
+klayout.db. It reads the cell's nets and device sizes from
+`circuits/dawva_amp.sp`, so the layout follows the schematic, and `make
+layout` writes `build/layout/dawva_amp.gds`. The GDS is built, never
+committed.
+
+| Feature | How it is drawn |
+|---|---|
+| Input array | The 32 input units and the two replica units in one common-centroid array of 4 by 9, with replica A and B at its centre and a ring of 32 dummies with every terminal on VSS |
+| Matched pairs | The PMOS loads and their cascodes in units of four fingers, the comparison mirror and its cascodes, and each auxiliary amplifier's input pair and sinks, interdigitated in ABBA order |
+| Rows | Each row holds one device type, with a substrate or well tie along both sides, so every N+ area lies within 20 um of a tie. Each PMOS row has one NWell |
+| Wiring | Metal1 and Metal2 inside a device, a Metal3 riser from each terminal, one Metal4 track for each net in the channel above the row, and one Metal5 trunk for each net that spans rows, laid over its own devices |
+| Capacitors | The five MIM capacitors in one row on top, each plate brought down to the channel below them |
+| Loop ports | Each loop's two ports, such as CGP and CGP_LOOP, are drawn as separate nets with their own labels and are joined in `dawva_core` |
+| Area | 0.172 mm² |
+
+![dawva_amp layout](doc/figures/dawva_amp_layout.png)
+
+The picture is made by `layout/render.py` from the GDS of the commit that
+the results below name.
+
+`make extract` extracts the GDS with signoff's Magic flow and then merges
+each group of parallel fingers into one device with
+`scripts/merge_fingers.py`. The merged netlist keeps every capacitor and
+runs the long transients about as fast as the schematic. Both configurations
+simulate it through the cell's `extracted` key. `signoff/dawva_amp.toml`
+checks the drawn core on its own with DRC, LVS, extraction, the bandwidth
+at 12 dB on the extracted cell, and the project's rule bench. That bench,
+`layout/rules.py`, measures LU.b and the wide-metal spacing rules on the
+GDS and checks that its labels are the netlist's ports.
 
 ## Results
 
@@ -116,9 +152,9 @@ open item with its reason.
 ## Setting up
 
 You need ngspice 45, Yosys, Icarus Verilog, OpenROAD with
-OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout, the IHP SG13G2 PDK under
-`$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's
-sign-off command. `signoff` is a required tool. Only a run whose last line is
+OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout, Magic and Netgen, the IHP
+SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy, pytest and the klayout
+module, and `signoff`, the project's sign-off command. `signoff` is a required tool. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the pending list.
 
@@ -130,7 +166,10 @@ Run the tests and the whole sign-off:
 
     make test
 
-`make logic` runs the sequencer's Icarus benches on their own. The list of
+`make test` draws and extracts the core first, then runs
+`signoff/dawva_amp.toml` and `signoff/dawva.toml`. `make layout` and `make
+extract` run those steps alone, and `make logic` runs the sequencer's
+Icarus benches on their own. The list of
 what is still open is `signoff/pending`, which `make test` prints before the
 sign-off starts.
 
@@ -138,15 +177,15 @@ Four studies run outside CI:
 
 | Target | What it runs | Time |
 |---|---|---|
-| `make mismatch-breakdown` | The 30 seeds of the 12 dB mismatch row, with mismatch on in one device group at a time, and each group's mean and sigma | about 6 minutes on 4 cores |
+| `make mismatch-breakdown` | The 30 seeds of the 12 dB mismatch row on the schematic, with mismatch on in one device group at a time, and each group's mean and sigma | about 9 minutes on 2 cores |
 | `make wakeup-mismatch` | The wakeup bench over the 30 mismatch samples at ss_cold | about 47 minutes on 7 cores |
 | `make crossings` | Each block's shortest bench (ac, loop_aux, loop_replica, loop_cmfb, thd and powerdown) at seven crossings of the specification's ranges | about 13 minutes on 2 cores |
-| `signoff sim studies/dawva_studies.toml ...` | The `gain_parts` bench, which splits the gain at 1 MHz into its factors, and mismatch runs of the loop benches at ss_cold | a few minutes a bench |
+| `signoff sim studies/dawva_studies.toml ...` | The `gain_parts` bench, which splits the gain at 1 MHz into its factors on the schematic, and mismatch runs of the loop benches at ss_cold | a few minutes a bench |
 
 `J=N` sets the number of cores for the make targets. The configuration
 `studies/dawva_studies.toml` holds the crossing corners, the `gain_parts`
 bench and the loop rows under mismatch, and includes the sign-off
 configuration:
 
-    signoff sim studies/dawva_studies.toml gain_parts --corner ss_cold
+    signoff sim studies/dawva_studies.toml gain_parts --schematic --corner ss_cold
     signoff sim studies/dawva_studies.toml loop_aux loop_replica loop_cmfb --corner ss_cold --samples 30
