@@ -16,7 +16,7 @@ LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
     "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0),
-    "topmetal1": (126, 0), "metal5_pin": (67, 2), "boundary": (189, 0),
+    "topmetal1": (126, 0), "metal5_pin": (67, 2), "topmetal1_pin": (126, 2), "boundary": (189, 0),
 }
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 VIAS = ["via1", "via2", "via3", "via4"]
@@ -25,6 +25,15 @@ VIAS = ["via1", "via2", "via3", "via4"]
 WIRE = 0.30
 PITCH = 1.00
 TRUNK_PITCH = 1.40
+SPACE = PITCH - WIRE
+
+# Supplies: wide tracks, Metal5 straps across the rows and TopMetal1 rails below them
+SUPPLIES = ("VSS", "VDDA")
+SUPPLY_WIRE = 1.60
+STRAP = 3.0
+STRAP_START = 20.0
+STRAP_STEP = 40.0
+RAIL = 5.0
 VIA = 0.19
 GAP = 0.80
 TAP = 0.60
@@ -126,9 +135,9 @@ def units(pair, count, pattern):
 
 def array_rows():
     """Input and replica units in one common-centroid array with a ring of dummies."""
-    plan = ["PNPN.NPNP", "NPNPAPNPN", "NPNPBPNPN", "PNPN.NPNP"]
+    plan = ["PNPN..NPNP", "NPNPABPNPN", "NPNP..PNPN", "PNPN..NPNP"]
     rows, count = [], {"P": 0, "N": 0}
-    rows.append(["D"] * 11)
+    rows.append(["D"] * 12)
     for line in plan:
         row = ["D"]
         for letter in line:
@@ -142,7 +151,7 @@ def array_rows():
             else:
                 row.append("D")
         rows.append(row + ["D"])
-    rows.append(["D"] * 11)
+    rows.append(["D"] * 12)
     return rows
 
 
@@ -172,11 +181,13 @@ def floorplan():
     The auxiliary amplifiers sit on both sides of the array and of the cascode
     row, so that the triode drains and the cascode gates stay short.
     """
-    rows = main_aux_rows("XAP") + replica_aux_rows("XAA")
+    rows = main_aux_rows("XAP") + [("capacitors", ["XAP_XCC", "XAA_XCC"]), ["XAA_XRZ"]]
+    rows += replica_aux_rows("XAA")
     array = len(rows)
     rows += array_rows()
     rows.append(["XGM_XCP", "XGM_XCN", "XREP_XKA", "XREP_XKB", "XREP_XIBC", "XREP_XIB", "XREP_XF"])
-    rows += replica_aux_rows("XAB")[::-1] + main_aux_rows("XAN")[::-1]
+    rows += replica_aux_rows("XAB")[::-1] + [["XAB_XRZ"], ("capacitors", ["XAB_XCC", "XAN_XCC"])]
+    rows += main_aux_rows("XAN")[::-1]
     rows += [
         units(("XGM_XKP", "XGM_XKN"), 8, "ABBAABBAABBAABBA"),
         units(("XGM_XLP", "XGM_XLN"), 8, "ABBAABBAABBAABBA"),
@@ -189,12 +200,12 @@ def floorplan():
         ["XREP_XRSP", "XREP_XRSN"],
         [f"XREP_XRA{index}" for index in range(1, 9)] + [f"XREP_XRB{index}" for index in range(1, 9)]
         + ["XREP_XRF"],
-        ["XAA_XRZ", "XAB_XRZ"],
     ]
     return rows, array
 
 
-CAPACITORS = ["XREP_XCI", "XAP_XCC", "XAN_XCC", "XAA_XCC", "XAB_XCC"]
+# Cint is too wide for a gap between the supply straps, so it sits above every row
+CAPACITORS = ["XREP_XCI"]
 
 
 # Drawing
@@ -420,78 +431,195 @@ def draw_capacitors(names, lift):
     return risers, x - GAP
 
 
+def track_widths(nets):
+    return [SUPPLY_WIRE if net in SUPPLIES else WIRE for net in nets]
+
+
+def channel_tracks(nets, start):
+    """Track centre of each net in a channel from start, and the channel's top."""
+    track, y = {}, start
+    for net, width in zip(nets, track_widths(nets)):
+        track[net] = y + width / 2
+        y += width + SPACE
+    return track, y
+
+
+def via_array(layer, x, y, width, height, pitch=0.5):
+    """Vias of one layer filling a width by height overlap, for the supply straps."""
+    columns, lines = max(1, int((width - 0.3) / pitch) + 1), max(1, int((height - 0.3) / pitch) + 1)
+    for column in range(columns):
+        for line in range(lines):
+            square(layer, x - (columns - 1) * pitch / 2 + column * pitch,
+                   y - (lines - 1) * pitch / 2 + line * pitch, VIA if layer != "topvia1" else 0.42)
+
+
+def draw_capacitor_row(names):
+    """Compensation capacitors between the supply straps, each plate brought up to a riser slot."""
+    risers, blocked, top = [], [], 0.0
+    for index, name in enumerate(names):
+        device = DEVICES[name]
+        plate, bottom = device["nets"]
+        size_x, size_y = value(device["parameters"]["w"]), value(device["parameters"]["l"])
+        x = STRAP_START + index * STRAP_STEP + 9.0
+        place(pcell("cmim", w=um(size_x), l=um(size_y)), x, 0)
+
+        # Bring the top plate up to Metal3
+        upper = x + 1.5
+        rectangle("topmetal1", upper - 0.9, size_y - 0.5, upper + 0.9, size_y + 3.1)
+        square("topvia1", upper, size_y + 2.2, 0.42)
+        square("metal5", upper, size_y + 2.2, 1.0)
+        via_stack(upper, size_y + 2.2, 3, 5)
+        risers.append((plate, upper, size_y + 2.2 + OFFSET[0]))
+
+        # Bring the bottom plate out on a Metal5 tab
+        lower = x + size_x - 1.0
+        rectangle("metal5", lower - 0.3, size_y + 0.5, lower + 0.3, size_y + 2.5)
+        via_stack(lower, size_y + 2.2, 3, 5)
+        risers.append((bottom, lower, size_y + 2.2 + OFFSET[0]))
+        blocked.append((x - 2.0, x + size_x + 2.0))
+        top = max(top, size_y)
+    return risers, OFFSET[0] + top + 4.5, blocked
+
+
 def build():
-    """Draw every row and the capacitors, then wire each net to its trunk."""
-    base, rows = 3.0, []
+    """Draw every row and the capacitors, then wire each net to its trunk and the supplies to their straps."""
+    base, rows, capacitor_areas = 3.0, [], []
     plan, array = floorplan()
     for names in plan:
         OFFSET[0] = base
-        risers, channel, right, _ = draw_row(names, base)
+        if isinstance(names, tuple):
+            risers, channel, blocked = draw_capacitor_row(names[1])
+            capacitor_areas += blocked
+            right = max(high for _, high in blocked)
+            names = names[1]
+        else:
+            risers, channel, right, _ = draw_row(names, base)
         nets = sorted({net for net, _, _ in risers})
-        rows.append((risers, channel, nets))
-        base = channel + len(nets) * PITCH + 3.0
+        track, top = channel_tracks(nets, channel)
+        rows.append((risers, track))
+        base = top + 3.0
         print(f"layout: row {len(rows)} with {len(names)} devices, {right:.1f} um wide", file=sys.stderr)
     OFFSET[0] = base
     nets = capacitor_nets(CAPACITORS)
-    risers, _ = draw_capacitors(CAPACITORS, len(nets) * PITCH + 3.0)
-    rows.append((risers, base, nets))
+    track, top = channel_tracks(nets, base)
+    risers, _ = draw_capacitors(CAPACITORS, top - base + 4.0)
+    rows.append((risers, track))
+    cell_top = top + 4.0 + max(value(DEVICES[name]["parameters"]["l"]) for name in CAPACITORS) + 1.0
     OFFSET[0] = 0.0
+    width = max(max(x for _, x, _ in risers) for risers, _ in rows)
 
     # Choose the nets that need a trunk
     used = {}
-    for _, _, nets in rows:
-        for net in nets:
+    for _, track in rows:
+        for net in track:
             used[net] = used.get(net, 0) + 1
-    trunked = sorted(net for net, count in used.items() if count > 1 or net in PORTS)
+    trunked = sorted(net for net, count in used.items()
+                     if (count > 1 or net in PORTS) and net not in SUPPLIES)
     missing = [port for port in PORTS if port not in used]
     if missing:
         raise SystemExit(f"layout: ports {missing} reach no device")
+
+    # Reserve the supply straps, a VSS and a VDDA strap side by side every STRAP_STEP
+    straps = {net: [] for net in SUPPLIES}
+    x = STRAP_START
+    while x < width:
+        straps["VSS"].append(x)
+        straps["VDDA"].append(x + STRAP + 1.5)
+        x += STRAP_STEP
+    blocked = {round(x / TRUNK_PITCH) + step for xs in straps.values() for x in xs
+               for step in range(-3, 4)}
+    blocked |= {slot for low, high in capacitor_areas
+                for slot in range(int(low / TRUNK_PITCH), int(high / TRUNK_PITCH) + 2)}
+
     # Place each trunk on Metal5 over its own devices, on the free slot nearest
     # the middle of its risers, so that its tracks need no extension. Only the
     # capacitors use Metal5 otherwise, and they sit above every track.
     where = {}
-    for risers, _, _ in rows:
+    for risers, _ in rows:
         for net, x, _ in risers:
             where.setdefault(net, []).append(x)
-    taken, trunk_x = set(), {}
-    for net in sorted(trunked, key=lambda net: (max(where[net]) - min(where[net]), net)):
-        middle = sorted(where[net])[len(where[net]) // 2]
-        slot = max(1, round(middle / TRUNK_PITCH))
+    taken, trunk_x = set(blocked), {}
+
+    def nearest_free(x):
+        slot = max(1, round(x / TRUNK_PITCH))
         for step in range(10000):
             choice = slot + (step + 1) // 2 * (1 if step % 2 else -1)
             if choice >= 1 and choice not in taken:
-                break
-        taken.add(choice)
-        trunk_x[net] = choice * TRUNK_PITCH
+                taken.add(choice)
+                return choice * TRUNK_PITCH
+        raise SystemExit("layout: no free trunk slot")
 
-    # Run risers to their tracks
+    # Put the driven side of each loop two slots from its driving side, so the tie above is short
+    loops = [port for port in PORTS if port.endswith("_LOOP")]
+    for net in sorted(trunked, key=lambda net: (max(where[net]) - min(where[net]), net)):
+        if net not in loops:
+            trunk_x[net] = nearest_free(sorted(where[net])[len(where[net]) // 2])
+    for net in loops:
+        trunk_x[net] = nearest_free(trunk_x[net[:-len("_LOOP")]] + 2 * TRUNK_PITCH)
+
+    # Run risers to their tracks, and tracks to their trunks or straps
     spans = {}
-    for risers, channel, nets in rows:
-        track = {net: channel + index * PITCH for index, net in enumerate(nets)}
+    for risers, track in rows:
         for net, x, y in risers:
             rectangle("metal3", x - WIRE / 2, min(y, track[net]) - WIRE / 2, x + WIRE / 2, max(y, track[net]) + WIRE / 2)
             square("via3", x, track[net], VIA)
-        for net in nets:
+        for net, wire in zip(track, track_widths(list(track))):
             xs = [x for name, x, _ in risers if name == net]
             low, high = min(xs), max(xs)
             if net in trunk_x:
                 low, high = min(low, trunk_x[net]), max(high, trunk_x[net])
                 square("via4", trunk_x[net], track[net], VIA)
                 spans.setdefault(net, []).append(track[net])
+            if net in straps:
+                reach = [x for x in straps[net] if low - STRAP_STEP <= x <= high + STRAP_STEP]
+                low, high = min([low] + reach[:1]), max([high] + reach[-1:])
+                crossed = [x for x in straps[net] if low <= x <= high]
+                for x in crossed:
+                    via_array("via4", x, track[net], STRAP, wire)
+                low, high = min(low, crossed[0] - STRAP / 2), max(high, crossed[-1] + STRAP / 2)
+                spans.setdefault(net, []).append(track[net])
             high = max(high, low + 1.0)
-            rectangle("metal4", low - WIRE / 2, track[net] - WIRE / 2, high + WIRE / 2, track[net] + WIRE / 2)
+            rectangle("metal4", low - wire / 2, track[net] - wire / 2, high + wire / 2, track[net] + wire / 2)
+
+    # Join each loop's two trunks at one height, where both are labelled
+    pin_y = {}
+    for net in loops:
+        driving = net[:-len("_LOOP")]
+        first, second = spans[driving], spans[net]
+        if max(first) < min(second):
+            height = min(second)
+        elif max(second) < min(first):
+            height = min(first)
+            spans[net] = second + [height]
+        else:
+            height = max(min(first), min(second))
+        spans[driving] = first + [height]
+        pin_y[driving] = pin_y[net] = height
 
     # Draw the trunks and label the ports
     for net, x in trunk_x.items():
         low, high = min(spans[net]), max(max(spans[net]), min(spans[net]) + 1.0)
         rectangle("metal5", x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2)
         if net in PORTS:
-            rectangle("metal5_pin", x - WIRE / 2, high - WIRE / 2, x + WIRE / 2, high + WIRE / 2)
-            CELL.shapes(LAYER_INDEX["metal5_pin"]).insert(db.DText(net, db.DTrans(db.DVector(x, high))))
-    right = max([max(trunk_x.values())] + [max(x for _, x, _ in risers) for risers, _, _ in rows]) + 2.0
-    top = base + len(nets) * PITCH + 3.0 + max(value(DEVICES[name]["parameters"]["l"]) for name in CAPACITORS) + 1.0
-    CELL.shapes(LAYER_INDEX["boundary"]).insert(db.DBox(-1.0, 0.0, right, top))
-    print(f"layout: {len(trunked)} trunks, cell {right:.1f} um wide", file=sys.stderr)
+            y = pin_y.get(net, high)
+            rectangle("metal5_pin", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
+            CELL.shapes(LAYER_INDEX["metal5_pin"]).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+
+    # Draw the straps down to the TopMetal1 rails below the rows, and label the supplies there
+    rails = {"VSS": -2.0 - RAIL / 2, "VDDA": -4.0 - 1.5 * RAIL}
+    for net, xs in straps.items():
+        for x in xs:
+            rectangle("metal5", x - STRAP / 2, rails[net] - RAIL / 2, x + STRAP / 2, max(spans[net]) + SUPPLY_WIRE / 2)
+            via_array("topvia1", x, rails[net], STRAP - 0.6, RAIL - 1.0, pitch=0.9)
+        left, right = min(xs) - STRAP, max(xs) + STRAP
+        rectangle("topmetal1", left, rails[net] - RAIL / 2, right, rails[net] + RAIL / 2)
+        rectangle("topmetal1_pin", left, rails[net] - RAIL / 2, right, rails[net] + RAIL / 2)
+        CELL.shapes(LAYER_INDEX["topmetal1_pin"]).insert(db.DText(net, db.DTrans(db.DVector(left + 2.0, rails[net]))))
+
+    right = max([max(trunk_x.values())] + [max(xs) for xs in straps.values()] + [width]) + 3.0
+    CELL.shapes(LAYER_INDEX["boundary"]).insert(db.DBox(-1.0, rails["VDDA"] - RAIL, right, cell_top))
+    print(f"layout: {len(trunked)} trunks, {sum(len(xs) for xs in straps.values())} supply straps, "
+          f"cell {right + 1.0:.1f} by {cell_top - rails['VDDA'] + RAIL:.1f} um", file=sys.stderr)
 
 
 # KLayout's script runner hides an exception, so report it and fail

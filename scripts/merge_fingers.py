@@ -94,6 +94,11 @@ def format_device(index, device):
     sums = {"w": device["width"]}
     for name, (side, kind) in JUNCTIONS.items():
         sums[name] = device["junctions"].get((drain if side == "drain" else source, kind), 0.0)
+
+    # Split a node's junctions between both sides when drain and source are one net
+    if drain == source:
+        for name in SUMMED[1:]:
+            sums[name] /= 2
     units = {"w": ("u", 1e-6), "ps": ("u", 1e-6), "pd": ("u", 1e-6), "as": ("p", 1e-12), "ad": ("p", 1e-12)}
     name = f"XM{index}"
     values = " ".join(f"{key}={sums[key] / units[key][1]:.6g}{units[key][0]}" for key in SUMMED)

@@ -57,3 +57,11 @@ def test_a_missing_netlist_fails(tmp_path):
     result = run_merge(tmp_path / "absent.spice", tmp_path / "merged.spice")
     assert result.returncode != 0
     assert "absent.spice" in result.stderr
+
+
+def test_a_device_with_drain_and_source_on_one_net_counts_its_junctions_once(tmp_path):
+    result = run_merge(CASES / "shorted.spice", tmp_path / "merged.spice")
+    assert result.returncode == 0, result.stderr
+    merged = devices((tmp_path / "merged.spice").read_text())
+    capacitor = merged[("VSS", "G", "VSS", "VSS", "sg13_lv_nmos")]
+    assert (capacitor["ad"], capacitor["as"], capacitor["pd"], capacitor["ps"]) == ("5.5p", "5.5p", "14u", "14u")
