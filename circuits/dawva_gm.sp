@@ -68,4 +68,12 @@ XMN MN VBT VSS VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=1
 * They hold the sinks near the CMFB diode's drain voltage, so the 4 to 1 ratio holds
 XMCP LP VBNC MP VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMCN LN VBNC MN VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* Common-mode compensation at the outputs
+* 200 fF to VSS on each side lowers the CMFB crossover, which with the
+* ADC's 0.1 pF alone left the extracted loop under 55 degrees in 3 of 60
+* mismatch runs at ss_cold. The differential load is ten times larger, so the
+* bandwidth at 12 dB drops by about 4%.
+XCOP OUTP VSS cap_cmim w=11.5u l=11.5u
+XCON OUTN VSS cap_cmim w=11.5u l=11.5u
 .ends dawva_gm

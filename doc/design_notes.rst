@@ -569,7 +569,8 @@ bulk, source and drain nets and length, into one device with the summed
 width, ``ng`` the finger count, and each junction's area and perimeter on
 the node that it belongs to. Devices whose four terminals are all one net,
 the dummies, are left out. Every capacitor stays. The merged netlist has
-101 devices and ran the same wake-up in 8.7 minutes. The kit scales each
+101 devices and ran the same wake-up in 8.7 minutes on the first
+floorplan. The kit scales each
 device's threshold mismatch with its whole area, so one merged device of 16
 input units draws the same spread as the mean of 16 units. signoff takes
 this netlist through the cell's ``extracted`` key and compares it with the
@@ -584,6 +585,36 @@ the CMFB's diode nodes are now ports of their blocks, joined at the drawn
 core's own level, where the schematic and the extraction give them the same
 name. The ac bench copies their voltages onto devices of its own without
 mismatch and reads those.
+
+A review of that first drawn core found that every net, the supplies
+among them, was one 0.3 um wire with single vias fed at one label, that
+replica A and B sat in different rows 18 um apart along the VSS trunk, that
+all five MIM capacitors sat on top, far from their amplifiers, and that the
+two ports of each loop were labelled up to 528 um apart. The supplies now
+have 1.6 um tracks, 3 um Metal5 straps every 40 um and TopMetal1 rails with
+the pins. A and B sit side by side at the centre of a 4 by 10 array, the
+four compensation capacitors sit beside their amplifiers, and each loop's
+two labels sit 2.8 um apart. The design review lists every finding.
+
+On that core the CMFB kept 59.6 degrees at ss_cold and 12 dB, and the
+studies configuration's mismatch run of loop_cmfb at ss_cold read 53.9
+degrees in its worst sample, with 3 of 60 runs under 55. The ADC load gives
+each output only 0.1 pF to ground, and the output common-mode node is the
+CMFB's dominant pole. A 200 fF MIM capacitor from each output to VSS in
+dawva_gm took the worst sample to 59.1 degrees in a diagnostic deck, and the
+bandwidth at 12 dB and ss_cold from 5.86 to 5.60 MHz.
+
+The merged netlist and Magic's own do not give the same junction
+capacitance. Magic writes each finger as a device of one finger whose
+perimeter includes its gate edge, while the merged device, like the
+schematic's, gives the kit's model the whole device's area and perimeter
+with ``ng`` fingers. A 640/1 um PMOS drain reads 421 fF in Magic's form and
+359 fF in the merged form at 1 MHz and tt, and the kit's own multi-finger
+junctions, with no areas given, read the same 359 fF. The merged form is
+therefore the kit's treatment of a multi-finger device. On Magic's netlist
+of the same cell the bandwidth at ss_cold reads 5.78 MHz against 5.86 on
+the merged one, before the common-mode capacitors, and a loop_cmfb deck
+with every wire capacitor removed read 67 degrees against 59.
 
 In the analog configuration, listing the bias block and the load string as
 cells with no layout left the bandwidth row unmeasured, so the ac bench

@@ -43,17 +43,16 @@ shows the fix, or says that none does yet.
      - Serious
      - The tracking loads source 16 I_A + 12 I_REF and the CMFB's trim sinks
        take 4 I_REF at balance, so the loads follow the branch current by
-       design and the CMFB corrects only what remains. The output common
-       mode is still 30 to 55 mV off and stands on the pending list. The
-       output common-mode node is the dominant pole of the CMFB loop and VBT
-       the second.
+       design and the CMFB corrects only what remains. The output
+       common-mode node is the dominant pole of the CMFB loop and VBT the
+       second.
      - ``pm_cmfb`` at every code and corner, ``startup`` from either rail
    * - PMOS loads sized at ss_cold enter triode at ff, 70 C and 1.08 V on a
        0.70 V output peak.
      - Serious
      - Loads and cascodes of 640 um at L = 1 um, biased for about 0.17 V
        and 0.2 V.
-     - ``thd``, and the crossing run at ff, 70 C, 1.08 V (not run yet)
+     - ``thd``, and the crossing run at ff, 70 C, 1.08 V
    * - Replica auxiliary amplifiers copied from the main ones would cross
        over near the replica drain pole.
      - Serious
@@ -95,10 +94,10 @@ shows the fix, or says that none does yet.
        had no configuration of kind analog and no extracted netlist of the
        drawn core in the ac bench.
      - Serious
-     - Not fixed yet. The drawn core and its configuration of kind analog
-       are listed as pending, and until then the row is judged on the
-       schematic with estimated wire loads.
-     - ``bandwidth`` on the schematic only
+     - dawva_amp is drawn and extracted. ``signoff/dawva_amp.toml`` holds
+       the bandwidth at 12 dB on the extracted cell at every corner, and
+       every row of ``signoff/dawva.toml`` simulates the extracted core.
+     - ``bandwidth`` in both configurations
    * - The ADC load may be two 4 pF capacitors to a common-mode node, which
        raises the common-mode load per output about fourfold.
      - Serious
@@ -165,9 +164,11 @@ findings are the last three rows.
    * - A budget of 150 CPU minutes is 29 minutes on 8 cores, and an extracted
        core lengthens every transient.
      - Minor
-     - The budget is 25 minutes on 8 cores and 120 CPU minutes. The core is
-       not drawn yet, so no extracted run has been timed.
-     - Not shown yet, since the core is not drawn
+     - The budget is 25 minutes on 8 cores and 120 CPU minutes. Magic's
+       netlist, with one device per finger, took the wakeup bench at tt from
+       7.5 to 14.4 minutes, so ``make extract`` merges the parallel fingers
+       and the merged netlist is the one simulated.
+     - The wall and CPU time of the last whole run in the README
    * - The replica loop was estimated to cross over at 2.4 to 3.9 MHz, not
        near 1 MHz, which with a 5.5 MHz replica aux loop would leave
        52.6 degrees at ss with cap bcs.
@@ -263,3 +264,106 @@ prints.
        operating point falls back in 10 ns steps, and the wakeup run is
        shorter.
      - The wall and CPU time of the last whole run in the README
+
+Review of the drawn core
+------------------------
+
+The first drawn and extracted core was read by one reviewer who saw the
+layout script, the schematics, both extracted netlists and a picture of the
+cell, and who ran the ac, thd, loop_aux and loop_cmfb benches on copies with
+single elements added or removed. The IR drops below are the reviewer's hand
+estimates from the drawn lengths and the kit's sheet resistance, since the
+extraction has capacitance only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Shown by
+   * - Every net, the supplies among them, was one 0.3 um wire with single
+       vias, fed at one label. About 1 mA crossed a 744 um VSS trunk, and
+       the array sat an estimated 115 mV above the VSS pin at tt.
+     - Serious
+     - The supplies have their own 1.6 um tracks in every channel, Metal5
+       straps 3 um wide every 40 um with via arrays onto each track, and
+       TopMetal1 rails below the rows that carry the VSS and VDDA pins.
+     - The layout picture, and the resistance extraction run in the design
+       notes
+   * - The loads and their tracking diode XDL took VDDA from points about
+       23 mV apart. A resistor of 3 ohm in the loads' supply alone moved the
+       output common mode by -25 mV.
+     - Serious
+     - The supply straps and wide tracks above. XDL stays in the replica's
+       PMOS row.
+     - The resistance extraction run in the design notes
+   * - Replica A and B sat in different rows, 18 um apart along the VSS
+       trunk, and 1.8 mV between their sources moved the gain by -0.28 dB.
+     - Serious
+     - A and B sit side by side in one row at the centre of a 4 by 10
+       array, which stays common centroid for the input units.
+     - ``gain_error`` and ``gain_error_mismatch``
+   * - The extraction has capacitance only, so no row sees an IR drop.
+     - Serious
+     - The specification asks for capacitance-only extraction. One run with
+       resistance extracted is recorded in the design notes.
+     - The design notes
+   * - The two ports of each loop were labelled up to 528 um apart and
+       joined by an ideal tie, and 50 fF of tie wire on CGB took loop B from
+       60.5 to 56.8 degrees at ff_hot.
+     - Serious
+     - Each loop's driving and driven trunks are drawn up to one height,
+       where their labels sit 2.8 um apart, so the wire that joins them is
+       in the extraction.
+     - ``pm_aux``, ``pm_replica`` and ``pm_cmfb``
+   * - All five MIM capacitors sat in one row on top, so the auxiliary
+       outputs ran 300 to 700 um, CGP carried 70 fF of wire against 38 fF on
+       CGN, and CGA coupled 11 fF to OUTN.
+     - Serious
+     - The four compensation capacitors and the replica amplifiers' zero
+       resistors sit beside their amplifiers, between the supply straps.
+       Cint stays on top, since it is wider than a gap between straps.
+     - ``pm_aux``, and the net capacitances in the design notes
+   * - The top and bottom dummy rows are 12 um from the array across ties
+       and a channel, and the array fills little of its area.
+     - Minor
+     - Not changed. Each array row needs its ties and its channel in this
+       wiring scheme.
+     - ``gain_error_mismatch``
+   * - Tracks are sorted by name, so the P and N nets get different
+       neighbours, for example OUTP and OUTN couple 29.7 and 23.7 fF to
+       VBPC.
+     - Minor
+     - Not changed. The asymmetry gives no row a figure near its limit.
+     - ``gain_error``, ``thd``
+   * - The ABBA rows have no end dummies, and the replica aux pair's ABBAABBAAB
+       order is not common centroid. Some matched pairs (main aux
+       cascodes and mirror, XIT and XIX, XD1 and XD2) are not interdigitated.
+     - Minor
+     - Not changed. The mismatch rows keep their margin.
+     - ``gain_error_mismatch``, ``output_common_mode_mismatch``
+   * - The finger merge gave a device whose drain and source are one net
+       both sides' junction area twice.
+     - Minor
+     - Such a device's junctions are split between both sides, with a test.
+     - ``tests/test_merge_fingers.py``
+   * - The metal density is 0.1 to 16% on Metal1 to Metal5, against the
+       kit's minimum of 35%.
+     - Minor
+     - Not drawn. Fill is left to the chip level, and the pending list
+       holds it.
+     - ``signoff/pending``
+   * - About 10 degrees of the CMFB loop's margin at ss_cold and 12 dB went
+       missing between the schematic and the extraction, and wire
+       capacitance explained only part of it.
+     - Minor
+     - With every wire capacitor removed, the merged netlist reads 59
+       degrees and Magic's own 67, against 70 on the schematic. Magic's
+       one-finger devices count their gate edges as junction sidewall,
+       while the merged devices get the kit's multi-finger treatment, as
+       the schematic does (see the design notes). The mismatch run of the
+       studies configuration then read 53.9 degrees in its worst sample,
+       and 200 fF from each output to VSS now lowers the CMFB crossover.
+     - ``pm_cmfb``, and the studies configuration's ``pm_cmfb_mismatch``

@@ -188,6 +188,7 @@ def floorplan():
     rows.append(["XGM_XCP", "XGM_XCN", "XREP_XKA", "XREP_XKB", "XREP_XIBC", "XREP_XIB", "XREP_XF"])
     rows += replica_aux_rows("XAB")[::-1] + [["XAB_XRZ"], ("capacitors", ["XAB_XCC", "XAN_XCC"])]
     rows += main_aux_rows("XAN")[::-1]
+    rows.append(("capacitors", ["XGM_XCOP", "XGM_XCON"]))
     rows += [
         units(("XGM_XKP", "XGM_XKN"), 8, "ABBAABBAABBAABBA"),
         units(("XGM_XLP", "XGM_XLN"), 8, "ABBAABBAABBAABBA"),

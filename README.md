@@ -75,13 +75,14 @@ committed.
 
 | Feature | How it is drawn |
 |---|---|
-| Input array | The 32 input units and the two replica units in one common-centroid array of 4 by 9, with replica A and B at its centre and a ring of 32 dummies with every terminal on VSS |
-| Matched pairs | The PMOS loads and their cascodes in units of four fingers, the comparison mirror and its cascodes, and each auxiliary amplifier's input pair and sinks, interdigitated in ABBA order |
+| Input array | The 32 input units and the two replica units in one common-centroid array of 4 by 10, with replica A and B side by side at its centre, and 38 dummies with every terminal on VSS in a ring around it and in the centre slots |
+| Matched pairs | The PMOS loads and their cascodes in units of four fingers, the comparison mirror and its cascodes, and each auxiliary amplifier's input pair and sinks, interdigitated |
 | Rows | Each row holds one device type, with a substrate or well tie along both sides, so every N+ area lies within 20 um of a tie. Each PMOS row has one NWell |
-| Wiring | Metal1 and Metal2 inside a device, a Metal3 riser from each terminal, one Metal4 track for each net in the channel above the row, and one Metal5 trunk for each net that spans rows, laid over its own devices |
-| Capacitors | The five MIM capacitors in one row on top, each plate brought down to the channel below them |
-| Loop ports | Each loop's two ports, such as CGP and CGP_LOOP, are drawn as separate nets with their own labels and are joined in `dawva_core` |
-| Area | 0.172 mm² |
+| Signal wiring | Metal1 and Metal2 inside a device, a Metal3 riser from each terminal, one Metal4 track for each net in the channel above the row, and one Metal5 trunk for each net that spans rows, laid over its own devices |
+| Supplies | VSS and VDDA get 1.6 um tracks in every channel, Metal5 straps 3 um wide every 40 um, and TopMetal1 rails below the rows, which carry their pins |
+| Capacitors | The four compensation capacitors sit beside their amplifiers, between the supply straps. Cint, 70 um square, sits above every row |
+| Loop ports | Each loop's two ports, such as CGP and CGP_LOOP, are separate nets whose trunks reach one height, where their labels sit 2.8 um apart. `dawva_core` joins them |
+| Area | 0.187 mm², 196 by 955 um |
 
 ![dawva_amp layout](doc/figures/dawva_amp_layout.png)
 
