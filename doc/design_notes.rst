@@ -625,8 +625,8 @@ Crossings
 
 ``make crossings`` runs each block's shortest bench at seven crossings of the
 specification's ranges, from the studies configuration. The table gives the
-worst figure of each bench at each crossing, from the run on the circuit of
-commit 438e0dc. Every row that the specification sets holds at every
+worst figure of each bench at each crossing, from the run on the extracted
+core of commit 97c04fd. Every row that the specification sets holds at every
 crossing. The wakeup, startup and system benches are not run there, since
 each takes 6 to 12 minutes.
 
@@ -643,59 +643,59 @@ each takes 6 to 12 minutes.
      - tt, passives wcs
      - tt, passives bcs
    * - Gain error, dB, worst code
-     - +0.052
-     - -0.033
-     - -0.071
-     - +0.052
-     - -0.081
-     - -0.085
-     - -0.075
+     - -0.058
+     - -0.034
+     - -0.072
+     - +0.051
+     - -0.080
+     - -0.086
+     - -0.076
    * - Bandwidth at 12 dB, MHz
-     - 5.73
-     - 8.00
-     - 8.13
-     - 8.27
-     - 5.66
-     - 5.78
-     - 8.20
+     - 5.51
+     - 7.66
+     - 7.82
+     - 7.95
+     - 5.43
+     - 5.56
+     - 7.87
    * - THD at 0.6 Vpp, dB
-     - -55.3
-     - -52.9
-     - -63.5
+     - -55.2
+     - -52.2
+     - -63.3
      - -63.7
-     - -57.4
-     - -67.5
-     - -66.3
+     - -56.5
+     - -66.9
+     - -65.6
    * - Aux loops, degrees
-     - 64.1
-     - 62.7
-     - 59.2
-     - 64.2
-     - 66.2
-     - 65.9
-     - 63.3
+     - 63.4
+     - 60.4
+     - 56.2
+     - 60.9
+     - 64.5
+     - 64.3
+     - 60.4
    * - Replica loop, degrees
-     - 84.9
-     - 89.0
-     - 87.0
-     - 84.9
-     - 85.1
-     - 83.1
-     - 87.2
+     - 84.4
+     - 88.4
+     - 86.1
+     - 84.2
+     - 84.5
+     - 82.4
+     - 86.5
    * - CMFB loop, degrees
-     - 68.0
-     - 72.3
-     - 70.6
-     - 69.0
-     - 69.7
-     - 67.9
-     - 68.8
+     - 64.6
+     - 68.1
+     - 68.3
+     - 65.4
+     - 66.5
+     - 64.5
+     - 65.2
    * - Output common mode less VOCM, mV
      - +5.0
      - -7.3
      - -4.2
      - +6.4
-     - -11.2
+     - -11.1
      - -0.8
      - +0.9
    * - Power-down current, uA
@@ -703,7 +703,7 @@ each takes 6 to 12 minutes.
      - 0.426
      - 0.061
      - 0.003
-     - 0.621
+     - 0.620
      - 0.034
      - 0.034
    * - Highest node in power-down, V
@@ -716,10 +716,12 @@ each takes 6 to 12 minutes.
      - 1.203
 
 The margins that fall short of the aims are these. Replica aux loop B has
-59.2 degrees at ff, 0 C and 1.08 V at code 2, below the 60 degrees aimed at
-and above the specification's 55. THD at ff, 70 C and 1.08 V is -52.9 dB,
-0.9 dB inside the stretch row, since the regulated cascodes are short of
-headroom at the output trough there (see THD at ff_hot above). Bandwidth at
-ff_hot with wcs passives is 5.66 MHz, since the rppd load is then high.
+56.2 degrees at ff, 0 C and 1.08 V at code 2, below the 60 degrees aimed at
+and above the specification's 55. On the schematic it had 59.2 there, and
+the extracted wiring of its output and its cascode gate takes the rest. THD
+at ff, 70 C and 1.08 V is -52.2 dB, 0.2 dB inside the stretch row, since the
+regulated cascodes are short of headroom at the output trough there (see
+THD at ff_hot above). Bandwidth at ff_hot with wcs passives is 5.43 MHz,
+since the rppd load is then high and the common-mode capacitors add to it.
 The highest node in power-down is the clock gate's internal node, within
 3 mV of VDD.

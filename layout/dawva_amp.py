@@ -30,6 +30,11 @@ SPACE = PITCH - WIRE
 # Supplies: wide tracks, Metal5 straps across the rows and TopMetal1 rails below them
 SUPPLIES = ("VSS", "VDDA")
 SUPPLY_WIRE = 1.60
+
+# Nets that carry a main branch current get supply-wide tracks and trunks.
+# On 0.3 um wires the triode drains DP and DN spread over 33 mV at tt in a
+# resistance extraction, against a VDS of about 90 mV.
+WIDE = SUPPLIES + ("DP", "DN", "OUTP", "OUTN", "XGM_LP", "XGM_LN")
 STRAP = 3.0
 STRAP_START = 20.0
 STRAP_STEP = 40.0
@@ -190,12 +195,12 @@ def floorplan():
     rows += main_aux_rows("XAN")[::-1]
     rows.append(("capacitors", ["XGM_XCOP", "XGM_XCON"]))
     rows += [
-        units(("XGM_XKP", "XGM_XKN"), 8, "ABBAABBAABBAABBA"),
-        units(("XGM_XLP", "XGM_XLN"), 8, "ABBAABBAABBAABBA"),
+        units(("XGM_XKP", "XGM_XKN"), 8, "ABBAABBAABBAABBA") + ["XREP_XDLC"],
+        units(("XGM_XLP", "XGM_XLN"), 8, "ABBAABBAABBAABBA") + ["XREP_XDL"],
         ["XGM_XMCP", "XGM_XMP", "XCM_XN3C", "XCM_XN3", "XCM_XD1", "XCM_XT1", "XCM_XNB", "XCM_XT2", "XCM_XD2",
          "XGM_XMN", "XGM_XMCN", "XREP_XNTC", "XREP_XNT", "XREP_XNLC", "XREP_XNL"],
         ["XCM_XP3", "XCM_XP1", "XCM_XP2"] + units(("XREP_XPA", "XREP_XPX"), 2, "ABBA")
-        + units(("XREP_XQA", "XREP_XQX"), 2, "ABBA") + ["XREP_XPT", "XREP_XQT", "XREP_XDL", "XREP_XDLC"],
+        + units(("XREP_XQA", "XREP_XQX"), 2, "ABBA") + ["XREP_XPT", "XREP_XQT"],
         ["XREP_XIT", "XREP_XITC", "XREP_XIX", "XREP_XIXC", "XREP_XIR1", "XREP_XIR2", "XREP_XIR3",
          "XREP_XIR4", "XREP_XIR5", "XREP_XIR6", "XREP_XIRC"],
         ["XREP_XRSP", "XREP_XRSN"],
@@ -433,7 +438,7 @@ def draw_capacitors(names, lift):
 
 
 def track_widths(nets):
-    return [SUPPLY_WIRE if net in SUPPLIES else WIRE for net in nets]
+    return [SUPPLY_WIRE if net in WIDE else WIRE for net in nets]
 
 
 def channel_tracks(nets, start):
@@ -541,12 +546,13 @@ def build():
             where.setdefault(net, []).append(x)
     taken, trunk_x = set(blocked), {}
 
-    def nearest_free(x):
-        slot = max(1, round(x / TRUNK_PITCH))
+    def nearest_free(x, wide=False):
+        slot, reach = max(2, round(x / TRUNK_PITCH)), (1 if wide else 0)
         for step in range(10000):
             choice = slot + (step + 1) // 2 * (1 if step % 2 else -1)
-            if choice >= 1 and choice not in taken:
-                taken.add(choice)
+            needed = set(range(choice - reach, choice + reach + 1))
+            if choice >= 2 and not needed & taken:
+                taken.update(needed)
                 return choice * TRUNK_PITCH
         raise SystemExit("layout: no free trunk slot")
 
@@ -554,7 +560,7 @@ def build():
     loops = [port for port in PORTS if port.endswith("_LOOP")]
     for net in sorted(trunked, key=lambda net: (max(where[net]) - min(where[net]), net)):
         if net not in loops:
-            trunk_x[net] = nearest_free(sorted(where[net])[len(where[net]) // 2])
+            trunk_x[net] = nearest_free(sorted(where[net])[len(where[net]) // 2], net in WIDE)
     for net in loops:
         trunk_x[net] = nearest_free(trunk_x[net[:-len("_LOOP")]] + 2 * TRUNK_PITCH)
 
@@ -568,8 +574,8 @@ def build():
             xs = [x for name, x, _ in risers if name == net]
             low, high = min(xs), max(xs)
             if net in trunk_x:
-                low, high = min(low, trunk_x[net]), max(high, trunk_x[net])
-                square("via4", trunk_x[net], track[net], VIA)
+                low, high = min(low, trunk_x[net] - wire / 2), max(high, trunk_x[net] + wire / 2)
+                via_array("via4", trunk_x[net], track[net], wire, wire)
                 spans.setdefault(net, []).append(track[net])
             if net in straps:
                 reach = [x for x in straps[net] if low - STRAP_STEP <= x <= high + STRAP_STEP]
@@ -600,7 +606,8 @@ def build():
     # Draw the trunks and label the ports
     for net, x in trunk_x.items():
         low, high = min(spans[net]), max(max(spans[net]), min(spans[net]) + 1.0)
-        rectangle("metal5", x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2)
+        wire = SUPPLY_WIRE if net in WIDE else WIRE
+        rectangle("metal5", x - wire / 2, low - wire / 2, x + wire / 2, high + wire / 2)
         if net in PORTS:
             y = pin_y.get(net, high)
             rectangle("metal5_pin", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
