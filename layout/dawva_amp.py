@@ -195,12 +195,12 @@ def floorplan():
     rows += main_aux_rows("XAN")[::-1]
     rows.append(("capacitors", ["XGM_XCOP", "XGM_XCON"]))
     rows += [
-        units(("XGM_XKP", "XGM_XKN"), 8, "ABBAABBAABBAABBA") + ["XREP_XDLC"],
-        units(("XGM_XLP", "XGM_XLN"), 8, "ABBAABBAABBAABBA") + ["XREP_XDL"],
+        units(("XGM_XKP", "XGM_XKN"), 8, "ABBAABBAABBAABBA"),
+        units(("XGM_XLP", "XGM_XLN"), 8, "ABBAABBAABBAABBA"),
         ["XGM_XMCP", "XGM_XMP", "XCM_XN3C", "XCM_XN3", "XCM_XD1", "XCM_XT1", "XCM_XNB", "XCM_XT2", "XCM_XD2",
          "XGM_XMN", "XGM_XMCN", "XREP_XNTC", "XREP_XNT", "XREP_XNLC", "XREP_XNL"],
         ["XCM_XP3", "XCM_XP1", "XCM_XP2"] + units(("XREP_XPA", "XREP_XPX"), 2, "ABBA")
-        + units(("XREP_XQA", "XREP_XQX"), 2, "ABBA") + ["XREP_XPT", "XREP_XQT"],
+        + units(("XREP_XQA", "XREP_XQX"), 2, "ABBA") + ["XREP_XPT", "XREP_XQT", "XREP_XDL", "XREP_XDLC"],
         ["XREP_XIT", "XREP_XITC", "XREP_XIX", "XREP_XIXC", "XREP_XIR1", "XREP_XIR2", "XREP_XIR3",
          "XREP_XIR4", "XREP_XIR5", "XREP_XIR6", "XREP_XIRC"],
         ["XREP_XRSP", "XREP_XRSN"],

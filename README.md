@@ -80,9 +80,10 @@ committed.
 | Rows | Each row holds one device type, with a substrate or well tie along both sides, so every N+ area lies within 20 um of a tie. Each PMOS row has one NWell |
 | Signal wiring | Metal1 and Metal2 inside a device, a Metal3 riser from each terminal, one Metal4 track for each net in the channel above the row, and one Metal5 trunk for each net that spans rows, laid over its own devices |
 | Supplies | VSS and VDDA get 1.6 um tracks in every channel, Metal5 straps 3 um wide every 40 um, and TopMetal1 rails below the rows, which carry their pins |
+| Branch nets | DP, DN, OUTP, OUTN and the load cascode sources, which carry the main branch current, get 1.6 um tracks and trunks with via arrays |
 | Capacitors | The four compensation capacitors sit beside their amplifiers, between the supply straps. Cint, 70 um square, sits above every row |
 | Loop ports | Each loop's two ports, such as CGP and CGP_LOOP, are separate nets whose trunks reach one height, where their labels sit 2.8 um apart. `dawva_core` joins them |
-| Area | 0.187 mm², 196 by 955 um |
+| Area | 0.217 mm², 215 by 1007 um |
 
 ![dawva_amp layout](doc/figures/dawva_amp_layout.png)
 
