@@ -616,6 +616,19 @@ of the same cell the bandwidth at ss_cold reads 5.78 MHz against 5.86 on
 the merged one, before the common-mode capacitors, and a loop_cmfb deck
 with every wire capacitor removed read 67 degrees against 59.
 
+signoff signs the drawn core off on a capacitance-only extraction, as the
+specification asks, so no row sees the wiring's resistance. A run outside CI
+with ``parasitics = "rc"`` on the core of commit 68ebc76 read a gain error
+of -1.34 to -1.50 dB at every code and corner, and THD of -45.5 dB at tt.
+At the operating point the triode drain DP spread from 86.7 to 119.9 mV
+over its 0.3 um wires, against VDSREF near 90 mV. DP, DN, OUTP, OUTN and the
+load cascode sources then got 1.6 um tracks and trunks with via arrays. The
+same run on commit c0deec7 reads -0.78 to -0.86 dB and an output common
+mode 33 mV below VOCM at tt, still outside the rows. Moving the tracking
+diode XDL and its cascode into the load rows took the common-mode error to
+-45 mV in the same run, so they went back to the replica's PMOS row. The
+pending list holds the item with the levers that remain.
+
 In the analog configuration, listing the bias block and the load string as
 cells with no layout left the bandwidth row unmeasured, so the ac bench
 reads their schematics itself and only dawva_amp is listed there.
@@ -626,9 +639,10 @@ Crossings
 ``make crossings`` runs each block's shortest bench at seven crossings of the
 specification's ranges, from the studies configuration. The table gives the
 worst figure of each bench at each crossing, from the run on the extracted
-core of commit 97c04fd. Every row that the specification sets holds at every
-crossing. The wakeup, startup and system benches are not run there, since
-each takes 6 to 12 minutes.
+core of commit c0deec7, with the powerdown bench rerun after its operating
+point fallback changed (below). Every row that the specification sets holds
+at every crossing. The wakeup, startup and system benches are not run there,
+since each takes 6 to 13 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -643,53 +657,53 @@ each takes 6 to 12 minutes.
      - tt, passives wcs
      - tt, passives bcs
    * - Gain error, dB, worst code
-     - -0.058
-     - -0.034
+     - -0.060
+     - -0.033
      - -0.072
      - +0.051
      - -0.080
      - -0.086
      - -0.076
    * - Bandwidth at 12 dB, MHz
-     - 5.51
-     - 7.66
-     - 7.82
-     - 7.95
-     - 5.43
-     - 5.56
-     - 7.87
+     - 5.48
+     - 7.61
+     - 7.76
+     - 7.89
+     - 5.40
+     - 5.53
+     - 7.81
    * - THD at 0.6 Vpp, dB
      - -55.2
-     - -52.2
-     - -63.3
-     - -63.7
-     - -56.5
-     - -66.9
-     - -65.6
+     - -52.1
+     - -63.2
+     - -63.6
+     - -56.4
+     - -66.8
+     - -65.4
    * - Aux loops, degrees
-     - 63.4
-     - 60.4
-     - 56.2
-     - 60.9
-     - 64.5
-     - 64.3
-     - 60.4
+     - 63.2
+     - 59.9
+     - 55.5
+     - 60.3
+     - 63.9
+     - 63.7
+     - 59.8
    * - Replica loop, degrees
      - 84.4
-     - 88.4
-     - 86.1
+     - 88.5
+     - 86.2
      - 84.2
      - 84.5
-     - 82.4
+     - 82.5
      - 86.5
    * - CMFB loop, degrees
-     - 64.6
-     - 68.1
-     - 68.3
-     - 65.4
-     - 66.5
      - 64.5
-     - 65.2
+     - 68.1
+     - 68.0
+     - 65.3
+     - 66.4
+     - 64.4
+     - 65.1
    * - Output common mode less VOCM, mV
      - +5.0
      - -7.3
@@ -702,7 +716,7 @@ each takes 6 to 12 minutes.
      - 0.013
      - 0.426
      - 0.061
-     - 0.003
+     - 0.002
      - 0.620
      - 0.034
      - 0.034
@@ -710,18 +724,25 @@ each takes 6 to 12 minutes.
      - 1.083
      - 1.082
      - 1.082
-     - 1.083
+     - 1.135
      - 1.322
      - 1.203
      - 1.203
 
 The margins that fall short of the aims are these. Replica aux loop B has
-56.2 degrees at ff, 0 C and 1.08 V at code 2, below the 60 degrees aimed at
-and above the specification's 55. On the schematic it had 59.2 there, and
-the extracted wiring of its output and its cascode gate takes the rest. THD
-at ff, 70 C and 1.08 V is -52.2 dB, 0.2 dB inside the stretch row, since the
-regulated cascodes are short of headroom at the output trough there (see
-THD at ff_hot above). Bandwidth at ff_hot with wcs passives is 5.43 MHz,
-since the rppd load is then high and the common-mode capacitors add to it.
-The highest node in power-down is the clock gate's internal node, within
-3 mV of VDD.
+55.5 degrees at ff, 0 C and 1.08 V at code 2, below the 60 degrees aimed at
+and 0.5 degrees above the specification's 55. On the schematic it had 59.2
+there, and the extracted wiring of its output and its cascode gate takes the
+rest. THD at ff, 70 C and 1.08 V is -52.1 dB, 0.1 dB inside the stretch
+row, since the regulated cascodes are short of headroom at the output trough
+there (see THD at ff_hot above). Bandwidth at ff_hot with wcs passives is
+5.40 MHz, since the rppd load is then high and the common-mode capacitors
+add to it.
+
+The powerdown bench at ss, 0 C with bcs passives first lost its operating
+point, and the default transient fallback stopped with "timestep too small".
+It now falls back in 10 ns steps, as the wakeup bench does. Its highest node
+there is then an internal node of a control-logic cell, xctrl.x_094_, at
+1.135 V, 55 mV above VDD and inside the VDD + 0.1 V of the specification. The
+other crossings read as before, with the clock gate's internal node highest,
+within 3 mV of VDD.

@@ -291,14 +291,16 @@ extraction has capacitance only.
        straps 3 um wide every 40 um with via arrays onto each track, and
        TopMetal1 rails below the rows that carry the VSS and VDDA pins.
      - The layout picture, and the resistance extraction run in the design
-       notes
+       notes, which still misses the rows
    * - The loads and their tracking diode XDL took VDDA from points about
        23 mV apart. A resistor of 3 ohm in the loads' supply alone moved the
        output common mode by -25 mV.
      - Serious
      - The supply straps and wide tracks above. XDL stays in the replica's
-       PMOS row.
-     - The resistance extraction run in the design notes
+       PMOS row, since beside the loads it moved the common mode further.
+       The common mode still sits 33 mV low at tt with resistance
+       extracted.
+     - The ``ir_drop`` row of ``signoff/pending``
    * - Replica A and B sat in different rows, 18 um apart along the VSS
        trunk, and 1.8 mV between their sources moved the gain by -0.28 dB.
      - Serious
@@ -307,9 +309,11 @@ extraction has capacitance only.
      - ``gain_error`` and ``gain_error_mismatch``
    * - The extraction has capacitance only, so no row sees an IR drop.
      - Serious
-     - The specification asks for capacitance-only extraction. One run with
-       resistance extracted is recorded in the design notes.
-     - The design notes
+     - Not fixed. The specification asks for capacitance-only extraction,
+       and every row holds on it. A run with resistance extracted reads a
+       gain error of -0.78 to -0.86 dB and a common-mode error of -33 mV at
+       tt, recorded in the design notes and held open on the pending list.
+     - ``signoff/pending``, the ``ir_drop`` row
    * - The two ports of each loop were labelled up to 528 um apart and
        joined by an ideal tie, and 50 fF of tie wire on CGB took loop B from
        60.5 to 56.8 degrees at ff_hot.

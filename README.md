@@ -83,12 +83,12 @@ committed.
 | Branch nets | DP, DN, OUTP, OUTN and the load cascode sources, which carry the main branch current, get 1.6 um tracks and trunks with via arrays |
 | Capacitors | The four compensation capacitors sit beside their amplifiers, between the supply straps. Cint, 70 um square, sits above every row |
 | Loop ports | Each loop's two ports, such as CGP and CGP_LOOP, are separate nets whose trunks reach one height, where their labels sit 2.8 um apart. `dawva_core` joins them |
-| Area | 0.217 mm², 215 by 1007 um |
+| Area | 0.216 mm², 214 by 1009 um |
 
 ![dawva_amp layout](doc/figures/dawva_amp_layout.png)
 
-The picture is made by `layout/render.py` from the GDS of the commit that
-the results below name.
+The picture is made by `layout/render.py` from the GDS of commit c0deec7,
+which the results below name.
 
 `make extract` extracts the GDS with signoff's Magic flow and then merges
 each group of parallel fingers into one device with
@@ -103,53 +103,62 @@ GDS and checks that its labels are the netlist's ports.
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run`, which runs
-`make test`, on commit 438e0dc. All are on the schematic with junction
-areas and estimated wire loads, since no layout is drawn yet. The Run
+`make test`, on commit c0deec7. In every row `dawva_amp` is the extracted
+layout (capacitance only, with its parallel fingers merged), while the bias
+block, the load string and the sequencer's kit cells are schematic. The Run
 column names the testbench, and the Corner column names the worst corner
 of the three (tt, ss_cold and ff_hot) unless the specification sets one.
-The last four rows are the project's own.
+The rows from output_common_mode on are the project's own.
 
 | Row | Limit | Result | Corner | Run |
 |---|---|---|---|---|
 | function_typical | within 0.5 dB | -0.08 dB | tt | system |
 | function | within 0.5 dB | -0.09 dB | ff_hot | system |
 | gain_error | within 0.5 dB | -0.09 dB | ff_hot, code 0 | ac |
-| gain_error_mismatch | within 0.8 dB | -0.27 dB | ss_cold, sample 23 | ac, 30 samples |
-| bandwidth | at least 5 MHz | 5.82 MHz | ss_cold, code 3 | ac |
-| thd | at most -46 dB | -55.5 dB | ff_hot | thd |
-| pm_aux | at least 55 deg | 62.9 deg | ff_hot, code 2, replica loop B | loop_aux |
-| pm_replica | at least 55 deg | 80.7 deg | ss_cold, code 3 | loop_replica |
-| pm_cmfb | at least 55 deg | 68.1 deg | ss_cold, code 2 | loop_cmfb |
-| wakeup | at most 5 us | 3.02 us | ss_cold | wakeup |
+| gain_error_mismatch | within 0.8 dB | -0.19 dB | ss_cold, sample 2 | ac, 30 samples |
+| bandwidth | at least 5 MHz | 5.56 MHz | ss_cold, code 3 | ac |
+| thd | at most -46 dB | -54.4 dB | ff_hot | thd |
+| pm_aux | at least 55 deg | 60.1 deg | ff_hot, code 2, replica loop B | loop_aux |
+| pm_replica | at least 55 deg | 80.0 deg | ss_cold, code 3 | loop_replica |
+| pm_cmfb | at least 55 deg | 64.5 deg | ss_cold, code 2 | loop_cmfb |
+| wakeup | at most 5 us | 3.03 us | ss_cold | wakeup |
 | startup | at most 5 us | 3.01 us | ss_cold | startup |
 | powerdown_current | at most 1 uA | 0.62 uA | ff_hot | powerdown |
 | active_power | at most 1.4 mW | 1.18 mW | tt | thd |
-| noise_stretch | at most 20 nV/rtHz | 77 nV/rtHz, missed | ss_cold | noise |
+| noise_stretch | at most 20 nV/rtHz | 76.8 nV/rtHz, missed | ss_cold | noise |
 | model_agreement | within 0.25 dB | not built | | |
-| output_common_mode | within 20 mV of VOCM | -5.6 mV | ff_hot, code 3 | ac |
-| output_common_mode_mismatch | within 30 mV of VOCM | +28.0 mV | ss_cold, sample 12 | ac, 30 samples |
-| thd_mismatch | at most -46 dB | -61.3 dB | ss_cold, sample 12 | thd, 30 samples |
-| thd_swing, thd_swing_mismatch | 0.6 Vpp within 1% | 0.598 to 0.600 Vpp | every corner and sample | thd |
+| output_common_mode | within 20 mV of VOCM | -5.5 mV | ff_hot, code 3 | ac |
+| output_common_mode_mismatch | within 30 mV of VOCM | +27.0 mV | ss_cold, sample 8 | ac, 30 samples |
+| thd_mismatch | at most -46 dB | -60.6 dB | ss_cold, sample 8 | thd, 30 samples |
+| thd_swing, thd_swing_mismatch | 0.6 Vpp within 1% | 0.598 to 0.599 Vpp | every corner and sample | thd |
 
-The run took 14.5 minutes on 8 cores, 861 s of it in the specification
-step, and 94 CPU minutes. The longest testbench run was the system bench at
-ss_cold, with 699 s.
+`signoff/dawva_amp.toml` passed in the same run. DRC found no error, LVS
+matched, the rule bench counted no LU.b and no wide-metal spacing violation,
+and the bandwidth at 12 dB on the extracted cell is the 5.56 MHz above.
+
+The run took 17.2 minutes on 8 cores, 975 s of it in the specification
+step, and 105 CPU minutes. The longest testbench run was the system bench at
+ss_cold, with 792 s.
 
 Over the 30 mismatch samples at ss_cold the 12 dB gain error spreads from
--0.27 to +0.21 dB. Every code lies within 0.09 dB of its nominal gain at
+-0.19 to +0.16 dB. Every code lies within 0.09 dB of its nominal gain at
 the three corners. The ac bench also prints replica A's VDS over its
 saturation voltage, 0.28 at ss_cold, 0.31 at tt and 0.37 at ff_hot.
 
 The output common mode lies within 6 mV of VOCM at every code and corner,
 and the thd bench sizes its tone so that the output is 0.6 Vpp in every
 run. In the wakeup bench the largest differential output during reset is
-3.0 mV, at ss_cold. The startup bench also prints the time from EN until the
-bias current and VDSREF settle. In the powerdown bench no node rises more than
+3.1 mV, at ss_cold. The startup bench also prints the time from EN until the
+bias current and VDSREF settle. In the powerdown bench at ff_hot no node rises more than
 3 mV above VDD, and the highest one is an internal node of the clock gate.
 The noise figure is a stretch goal and gates nothing. The sequencer's
 Icarus benches and its OpenROAD flow pass with no failed check, no flow
-violation and positive setup and hold slack. `signoff/pending` lists every
-open item with its reason.
+violation and positive setup and hold slack. Both planted faults, a missing
+via at replica A's gate and a 4 dB switch on the 8 dB taps, were caught.
+With wiring resistance extracted, which the specification does not ask for
+and CI does not run, the gain error and the output common mode fall outside
+their rows (see the design notes). `signoff/pending` lists every open item
+with its reason.
 
 ## Setting up
 
@@ -181,7 +190,7 @@ Four studies run outside CI:
 |---|---|---|
 | `make mismatch-breakdown` | The 30 seeds of the 12 dB mismatch row on the schematic, with mismatch on in one device group at a time, and each group's mean and sigma | about 9 minutes on 2 cores |
 | `make wakeup-mismatch` | The wakeup bench over the 30 mismatch samples at ss_cold | about 47 minutes on 7 cores |
-| `make crossings` | Each block's shortest bench (ac, loop_aux, loop_replica, loop_cmfb, thd and powerdown) at seven crossings of the specification's ranges | about 13 minutes on 2 cores |
+| `make crossings` | Each block's shortest bench (ac, loop_aux, loop_replica, loop_cmfb, thd and powerdown) at seven crossings of the specification's ranges | about 7 minutes on 4 cores |
 | `signoff sim studies/dawva_studies.toml ...` | The `gain_parts` bench, which splits the gain at 1 MHz into its factors on the schematic, and mismatch runs of the loop benches at ss_cold | a few minutes a bench |
 
 `J=N` sets the number of cores for the make targets. The configuration
