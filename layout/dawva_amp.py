@@ -27,21 +27,21 @@ PITCH = 1.00
 TRUNK_PITCH = 1.40
 SPACE = PITCH - WIRE
 
+VIA = 0.19
+GAP = 0.80
+
 # Supplies: wide tracks, Metal5 straps across the rows and TopMetal1 rails below them
 SUPPLIES = ("VSS", "VDDA")
 SUPPLY_WIRE = 1.60
+STRAP = 3.0
+STRAP_START = 20.0
+STRAP_STEP = 40.0
+RAIL = 5.0
 
 # Nets that carry a main branch current get supply-wide tracks and trunks.
 # On 0.3 um wires the triode drains DP and DN spread over 33 mV at tt in a
 # resistance extraction, against a VDS of about 90 mV.
 WIDE = SUPPLIES + ("DP", "DN", "OUTP", "OUTN", "XGM_LP", "XGM_LN")
-STRAP = 3.0
-STRAP_START = 20.0
-STRAP_STEP = 40.0
-RAIL = 5.0
-VIA = 0.19
-GAP = 0.80
-TAP = 0.60
 
 
 # Read the schematic
@@ -291,7 +291,7 @@ def draw_mos(device, x0):
     place(cell, left, 0)
 
     # Place the three riser slots
-    start = x0 + 0.35 + active.left - active.left
+    start = x0 + 0.35
     end = max(x0 + 0.35 + active.width() + 0.35, x0 + 2.1)
     source_x, gate_x = start - 0.05, end - 0.3
     drains = [left + box.center().x for box in strips[1::2]]
@@ -375,8 +375,8 @@ def row_kind(names):
     raise SystemExit(f"layout: a row mixes {sorted(models)}")
 
 
-def draw_row(names, base):
-    """Devices, ties and channel of one row; returns the risers, the channel's first track and the row's top."""
+def draw_row(names):
+    """Devices and ties of one row; returns its risers, where its channel starts and its right edge."""
     kind = row_kind(names)
     placed, x = [], 1.6
     for name in names:
@@ -403,7 +403,7 @@ def draw_row(names, base):
         rectangle("nwell", -0.5, -1.4 - tall - 0.4, right + 0.5, height + 1.4 + tall + 0.4)
 
     risers = [(net, x, y + OFFSET[0]) for item in placed for net, x, y in item.terminals + ties]
-    return risers, OFFSET[0] + height + 1.4 + tall + 1.2, right, OFFSET[0] - 1.4 - tall
+    return risers, OFFSET[0] + height + 1.4 + tall + 1.2, right
 
 
 def capacitor_nets(names):
@@ -499,7 +499,7 @@ def build():
             right = max(high for _, high in blocked)
             names = names[1]
         else:
-            risers, channel, right, _ = draw_row(names, base)
+            risers, channel, right = draw_row(names)
         nets = sorted({net for net, _, _ in risers})
         track, top = channel_tracks(nets, channel)
         rows.append((risers, track))
