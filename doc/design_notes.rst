@@ -557,7 +557,7 @@ for over 100 um, were coupled by 27 fF. The auxiliary amplifiers now sit on
 both sides of the input array and the cascode row, the CMFB and the trim
 sinks sit beside the loads, and each trunk runs on Metal5 over its own
 devices, on the free slot nearest the middle of its risers. The track pitch
-went from 0.6 to 1.0 um and the trunk pitch to 1.4 um. DP now carries
+went from 0.6 to 1.0 um and the trunk pitch to 1.4 um. DP then carried
 125 fF and the two cascode gates 5 fF of coupling. The margins on the
 extracted core are in the README.
 
@@ -570,11 +570,10 @@ width, ``ng`` the finger count, and each junction's area and perimeter on
 the node that it belongs to. Devices whose four terminals are all one net,
 the dummies, are left out. Every capacitor stays. The merged netlist has
 101 devices and ran the same wake-up in 8.7 minutes on the first
-floorplan. The kit scales each
-device's threshold mismatch with its whole area, so one merged device of 16
-input units draws the same spread as the mean of 16 units. signoff takes
-this netlist through the cell's ``extracted`` key and compares it with the
-schematic.
+floorplan. The kit scales each device's threshold mismatch with its whole
+area, so one merged device of 16 input units draws the same spread as the
+mean of 16 units. signoff takes this netlist through the cell's
+``extracted`` key and compares it with the schematic.
 
 The ac bench read replica A's saturation voltage and the CMFB pair's
 currents from device parameters, and the startup bench set the integrating
@@ -594,7 +593,7 @@ two ports of each loop were labelled up to 528 um apart. The supplies now
 have 1.6 um tracks, 3 um Metal5 straps every 40 um and TopMetal1 rails with
 the pins. A and B sit side by side at the centre of a 4 by 10 array, the
 four compensation capacitors sit beside their amplifiers, and each loop's
-two labels sit 2.8 um apart. The design review lists every finding.
+two labels sit 1.4 to 2.8 um apart, VDSREF's 35 um. The design review lists every finding.
 
 On that core the CMFB kept 59.6 degrees at ss_cold and 12 dB, and the
 studies configuration's mismatch run of loop_cmfb at ss_cold read 53.9

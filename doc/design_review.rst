@@ -318,8 +318,9 @@ extraction has capacitance only.
        joined by an ideal tie, and 50 fF of tie wire on CGB took loop B from
        60.5 to 56.8 degrees at ff_hot.
      - Serious
-     - Each loop's driving and driven trunks are drawn up to one height,
-       where their labels sit 2.8 um apart, so the wire that joins them is
+     - Each loop's driving and driven trunks are placed first, side by
+       side, and drawn up to one height, where their labels sit 1.4 to
+       2.8 um apart, and 35 um for VDSREF. The wire that joins them is then
        in the extraction.
      - ``pm_aux``, ``pm_replica`` and ``pm_cmfb``
    * - All five MIM capacitors sat in one row on top, so the auxiliary
