@@ -593,7 +593,14 @@ two ports of each loop were labelled up to 528 um apart. The supplies now
 have 1.6 um tracks, 3 um Metal5 straps every 40 um and TopMetal1 rails with
 the pins. A and B sit side by side at the centre of a 4 by 10 array, the
 four compensation capacitors sit beside their amplifiers, and each loop's
-two labels sit 1.4 to 2.8 um apart, VDSREF's 35 um. The design review lists every finding.
+two labels sit at one height, 18 to 197 um apart. The design review lists
+every finding.
+
+Placing each loop's two trunks first and side by side brought the labels to
+1.4 to 2.8 um apart, and 35 um for VDSREF. On that layout the clean-clone
+run of commit d5900a0 lost the system bench at tt, with "timestep too small"
+at 5.013 us and trouble on IREF, just after a gain code change. The change
+was taken back, and the labels stand as above.
 
 On that core the CMFB kept 59.6 degrees at ss_cold and 12 dB, and the
 studies configuration's mismatch run of loop_cmfb at ss_cold read 53.9

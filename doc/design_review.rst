@@ -318,10 +318,12 @@ extraction has capacitance only.
        joined by an ideal tie, and 50 fF of tie wire on CGB took loop B from
        60.5 to 56.8 degrees at ff_hot.
      - Serious
-     - Each loop's driving and driven trunks are placed first, side by
-       side, and drawn up to one height, where their labels sit 1.4 to
-       2.8 um apart, and 35 um for VDSREF. The wire that joins them is then
-       in the extraction.
+     - In part. Each loop's two trunks are drawn up to one height, where
+       their labels sit 18 to 197 um apart on one line, so the vertical
+       part of the tie is in the extraction and the horizontal part is
+       not. Placing the two trunks side by side took the labels to within
+       2.8 um, but the system bench then lost its time step at tt, so that
+       change was taken back (see the design notes).
      - ``pm_aux``, ``pm_replica`` and ``pm_cmfb``
    * - All five MIM capacitors sat in one row on top, so the auxiliary
        outputs ran 300 to 700 um, CGP carried 70 fF of wire against 38 fF on

@@ -556,15 +556,13 @@ def build():
                 return choice * TRUNK_PITCH
         raise SystemExit("layout: no free trunk slot")
 
-    # Place each loop's two trunks first, side by side, so the tie above is short
+    # Put the driven side of each loop two slots from its driving side, so the tie above is short
     loops = [port for port in PORTS if port.endswith("_LOOP")]
-    for net in loops:
-        driving = net[:-len("_LOOP")]
-        trunk_x[driving] = nearest_free(sorted(where[driving])[len(where[driving]) // 2])
-        trunk_x[net] = nearest_free(trunk_x[driving] + 2 * TRUNK_PITCH)
     for net in sorted(trunked, key=lambda net: (max(where[net]) - min(where[net]), net)):
-        if net not in trunk_x:
+        if net not in loops:
             trunk_x[net] = nearest_free(sorted(where[net])[len(where[net]) // 2], net in WIDE)
+    for net in loops:
+        trunk_x[net] = nearest_free(trunk_x[net[:-len("_LOOP")]] + 2 * TRUNK_PITCH)
 
     # Run risers to their tracks, and tracks to their trunks or straps
     spans = {}

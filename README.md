@@ -82,7 +82,7 @@ committed.
 | Supplies | VSS and VDDA get 1.6 um tracks in every channel, Metal5 straps 3 um wide every 40 um, and TopMetal1 rails below the rows, which carry their pins |
 | Branch nets | DP, DN, OUTP, OUTN and the load cascode sources, which carry the main branch current, get 1.6 um tracks and trunks with via arrays |
 | Capacitors | The four compensation capacitors sit beside their amplifiers and the two common-mode capacitors beside the loads, all between the supply straps. Cint, 70 um square, sits above every row |
-| Loop ports | Each loop's two ports, such as CGP and CGP_LOOP, are separate nets whose trunks reach one height, where their labels sit 1.4 to 2.8 um apart, and 35 um for VDSREF. `dawva_core` joins them |
+| Loop ports | Each loop's two ports, such as CGP and CGP_LOOP, are separate nets whose trunks reach one height, where their labels sit 18 to 197 um apart along one line. `dawva_core` joins them by an ideal tie, so that stretch of wire is not in the extraction |
 | Area | 0.216 mm², 214 by 1009 um |
 
 ![dawva_amp layout](doc/figures/dawva_amp_layout.png)
