@@ -88,7 +88,7 @@ committed.
 ![dawva_amp layout](doc/figures/dawva_amp_layout.png)
 
 The picture is made by `layout/render.py` from the GDS of commit c0deec7,
-which the results below name.
+which is the same GDS as that of commit b23a769, whose results follow.
 
 `make extract` extracts the GDS with signoff's Magic flow and then merges
 each group of parallel fingers into one device with
@@ -103,7 +103,7 @@ GDS and checks that its labels are the netlist's ports.
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run`, which runs
-`make test`, on commit c0deec7. In every row `dawva_amp` is the extracted
+`make test`, on commit b23a769. In every row `dawva_amp` is the extracted
 layout (capacitance only, with its parallel fingers merged), while the bias
 block, the load string and the sequencer's kit cells are schematic. The Run
 column names the testbench, and the Corner column names the worst corner
@@ -136,9 +136,9 @@ The rows from output_common_mode on are the project's own.
 matched, the rule bench counted no LU.b and no wide-metal spacing violation,
 and the bandwidth at 12 dB on the extracted cell is the 5.56 MHz above.
 
-The run took 17.2 minutes on 8 cores, 975 s of it in the specification
-step, and 105 CPU minutes. The longest testbench run was the system bench at
-ss_cold, with 792 s.
+The run took 15.2 minutes on 8 cores, 862 s of it in the specification
+step, and 96 CPU minutes. The longest testbench run was the system bench at
+ss_cold, with 709 s.
 
 Over the 30 mismatch samples at ss_cold the 12 dB gain error spreads from
 -0.19 to +0.16 dB. Every code lies within 0.09 dB of its nominal gain at
