@@ -5,6 +5,7 @@
 * crosses one port pair, X and X_LOOP, which the level above ties. Bias and
 * the load string stay outside, and so do any wire estimates, because the
 * extracted cell carries its own wiring.
+
 * Read the blocks that it holds
 .include dawva_gm.sp
 .include dawva_aux.sp

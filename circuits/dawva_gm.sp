@@ -72,8 +72,8 @@ XMCN LN VBNC MN VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd
 * Common-mode compensation at the outputs
 * 200 fF to VSS on each side lowers the CMFB crossover, which with the
 * ADC's 0.1 pF alone left the extracted loop under 55 degrees in 3 of 60
-* mismatch runs at ss_cold. The differential load is ten times larger, so the
-* bandwidth at 12 dB drops by about 4%.
+* mismatch runs at ss_cold. The ADC's 2 pF across the outputs is ten times
+* larger, so the bandwidth at 12 dB drops by about 4%.
 XCOP OUTP VSS cap_cmim w=11.5u l=11.5u
 XCON OUTN VSS cap_cmim w=11.5u l=11.5u
 .ends dawva_gm

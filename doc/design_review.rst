@@ -356,7 +356,7 @@ extraction has capacitance only.
      - Minor
      - Such a device's junctions are split between both sides, with a test.
      - ``tests/test_merge_fingers.py``
-   * - The metal density is 0.1 to 16% on Metal1 to Metal5, against the
+   * - The metal density is 0.1 to 15% on Metal1 to Metal5, against the
        kit's minimum of 35%.
      - Minor
      - Not drawn. Fill is left to the chip level, and the pending list

@@ -410,29 +410,35 @@ def capacitor_nets(names):
     return sorted({net for name in names for net in DEVICES[name]["nets"]})
 
 
+def draw_capacitor(name, x, y, side):
+    """One MIM capacitor at (x, y), with both plates brought out past its top edge (side 1) or its bottom edge (side -1)."""
+    device = DEVICES[name]
+    plate, bottom = device["nets"]
+    size_x, size_y = value(device["parameters"]["w"]), value(device["parameters"]["l"])
+    place(pcell("cmim", w=um(size_x), l=um(size_y)), x, y)
+    edge = y + size_y if side > 0 else y
+    tap = edge + side * 2.2
+
+    # Bring the top plate to Metal3 through TopVia1
+    upper = x + 1.5
+    rectangle("topmetal1", upper - 0.9, edge - side * 0.5, upper + 0.9, edge + side * 3.1)
+    square("topvia1", upper, tap, 0.42)
+    square("metal5", upper, tap, 1.0)
+    via_stack(upper, tap, 3, 5)
+
+    # Bring the bottom plate out on a Metal5 tab
+    lower = x + size_x - 1.0
+    rectangle("metal5", lower - 0.3, edge + side * 0.5, lower + 0.3, edge + side * 2.5)
+    via_stack(lower, tap, 3, 5)
+    return [(plate, upper, tap + OFFSET[0]), (bottom, lower, tap + OFFSET[0])], size_x, size_y
+
+
 def draw_capacitors(names, lift):
     """The MIM capacitors in one row, lift above their channel; each plate comes down to a riser slot."""
     x, risers = 1.5, []
     for name in names:
-        device = DEVICES[name]
-        plate, bottom = device["nets"]
-        size_x, size_y = value(device["parameters"]["w"]), value(device["parameters"]["l"])
-        place(pcell("cmim", w=um(size_x), l=um(size_y)), x, lift)
-
-        # Bring the top plate down to Metal3
-        upper = x + 1.5
-        rectangle("topmetal1", upper - 0.9, lift + 0.5, upper + 0.9, lift - 3.1)
-        square("topvia1", upper, lift - 2.2, 0.42)
-        square("metal5", upper, lift - 2.2, 1.0)
-        via_stack(upper, lift - 2.2, 3, 5)
-        risers.append((plate, upper, lift - 2.2 + OFFSET[0]))
-
-        # Bring the bottom plate out on a Metal5 tab
-        lower = x + size_x - 1.0
-        rectangle("metal5", lower - 0.3, lift - 0.5, lower + 0.3, lift - 2.5)
-        via_stack(lower, lift - 2.2, 3, 5)
-        risers.append((bottom, lower, lift - 2.2 + OFFSET[0]))
-
+        found, size_x, _ = draw_capacitor(name, x, lift, -1)
+        risers += found
         x += size_x + 1.2 + GAP
     return risers, x - GAP
 
@@ -463,25 +469,9 @@ def draw_capacitor_row(names):
     """Compensation capacitors between the supply straps, each plate brought up to a riser slot."""
     risers, blocked, top = [], [], 0.0
     for index, name in enumerate(names):
-        device = DEVICES[name]
-        plate, bottom = device["nets"]
-        size_x, size_y = value(device["parameters"]["w"]), value(device["parameters"]["l"])
         x = STRAP_START + index * STRAP_STEP + 9.0
-        place(pcell("cmim", w=um(size_x), l=um(size_y)), x, 0)
-
-        # Bring the top plate up to Metal3
-        upper = x + 1.5
-        rectangle("topmetal1", upper - 0.9, size_y - 0.5, upper + 0.9, size_y + 3.1)
-        square("topvia1", upper, size_y + 2.2, 0.42)
-        square("metal5", upper, size_y + 2.2, 1.0)
-        via_stack(upper, size_y + 2.2, 3, 5)
-        risers.append((plate, upper, size_y + 2.2 + OFFSET[0]))
-
-        # Bring the bottom plate out on a Metal5 tab
-        lower = x + size_x - 1.0
-        rectangle("metal5", lower - 0.3, size_y + 0.5, lower + 0.3, size_y + 2.5)
-        via_stack(lower, size_y + 2.2, 3, 5)
-        risers.append((bottom, lower, size_y + 2.2 + OFFSET[0]))
+        found, size_x, size_y = draw_capacitor(name, x, 0, 1)
+        risers += found
         blocked.append((x - 2.0, x + size_x + 2.0))
         top = max(top, size_y)
     return risers, OFFSET[0] + top + 4.5, blocked

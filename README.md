@@ -92,8 +92,9 @@ which is the same GDS as that of commit b23a769, whose results follow.
 
 `make extract` extracts the GDS with signoff's Magic flow and then merges
 each group of parallel fingers into one device with
-`scripts/merge_fingers.py`. The merged netlist keeps every capacitor and
-runs the long transients about as fast as the schematic. Both configurations
+`scripts/merge_fingers.py`. The merged netlist keeps every capacitor. On the
+first floorplan it ran the wakeup bench at tt in 8.7 minutes, against 14.4 on
+Magic's netlist and 7.5 on the schematic. Both configurations
 simulate it through the cell's `extracted` key. `signoff/dawva_amp.toml`
 checks the drawn core on its own with DRC, LVS, extraction, the bandwidth
 at 12 dB on the extracted cell, and the project's rule bench. That bench,
@@ -188,7 +189,7 @@ Four studies run outside CI:
 
 | Target | What it runs | Time |
 |---|---|---|
-| `make mismatch-breakdown` | The 30 seeds of the 12 dB mismatch row on the schematic, with mismatch on in one device group at a time, and each group's mean and sigma | about 9 minutes on 2 cores |
+| `make mismatch-breakdown` | The 30 seeds of the 12 dB mismatch row on the schematic, with mismatch on in one device group at a time, and each group's mean and sigma | about 2.5 minutes on 8 cores |
 | `make wakeup-mismatch` | The wakeup bench over the 30 mismatch samples at ss_cold | about 47 minutes on 7 cores |
 | `make crossings` | Each block's shortest bench (ac, loop_aux, loop_replica, loop_cmfb, thd and powerdown) at seven crossings of the specification's ranges | about 7 minutes on 4 cores |
 | `signoff sim studies/dawva_studies.toml ...` | The `gain_parts` bench, which splits the gain at 1 MHz into its factors on the schematic, and mismatch runs of the loop benches at ss_cold | a few minutes a bench |
