@@ -26,6 +26,11 @@ INTERPOLATION_ERROR = 1e-4
 
 def harmonic_amplitudes(time, values, f0, cycles=4, harmonics=9):
     """Amplitudes of harmonics 1 to `harmonics` over the last whole cycles of f0."""
+    return np.abs(harmonic_phasors(time, values, f0, cycles, harmonics))
+
+
+def harmonic_phasors(time, values, f0, cycles=4, harmonics=9):
+    """Peak phasors of harmonics 1 to `harmonics`, as cosines from the window's start."""
 
     # Check the request
     if f0 <= 0:
@@ -67,7 +72,7 @@ def harmonic_amplitudes(time, values, f0, cycles=4, harmonics=9):
     # Take the DFT at the exact harmonic bins
     spectrum = np.fft.rfft(samples)
     bins = cycles * np.arange(1, harmonics + 1)
-    return 2 * np.abs(spectrum[bins]) / count
+    return 2 * spectrum[bins] / count
 
 
 def thd_db(amplitudes):

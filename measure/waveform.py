@@ -12,7 +12,7 @@ class MeasureError(Exception):
 
 
 class Record:
-    """Columns of one wrdata record, with time strictly increasing."""
+    """Columns of one wrdata record, with its scale (time or frequency) strictly increasing."""
 
     def __init__(self, path, names, data):
         self.path = path
@@ -21,6 +21,10 @@ class Record:
 
     @property
     def time(self):
+        return self.data[:, 0]
+
+    @property
+    def scale(self):
         return self.data[:, 0]
 
     def column(self, name):
@@ -52,8 +56,8 @@ def read_lines(path, kind="text record"):
         raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
 
 
-def read_record(path):
-    """Read a record written with wr_singlescale and wr_vecnames set."""
+def read_record(path, scale="time"):
+    """Read a record written with wr_singlescale and wr_vecnames set, whose first column is scale."""
 
     # Read the whole file
     lines = read_lines(path)
@@ -63,9 +67,9 @@ def read_record(path):
     if not lines:
         raise MeasureError(f"{path}: empty file")
     names = lines[0].split()
-    if names[0] != "time":
+    if names[0] != scale:
         raise MeasureError(
-            f"{path}: header starts with '{names[0]}', not 'time' (set wr_vecnames)"
+            f"{path}: header starts with '{names[0]}', not '{scale}' (set wr_vecnames)"
         )
     duplicates = sorted({name for name in names if names.count(name) > 1})
     if duplicates:
@@ -94,11 +98,11 @@ def read_record(path):
         raise MeasureError(f"{path}: {len(rows)} data rows, too few for a waveform")
     data = np.array(rows, dtype=float)
 
-    # Check that time increases
+    # Check that the scale increases
     steps = np.diff(data[:, 0])
     if np.any(steps <= 0):
         line = int(np.argmax(steps <= 0)) + 3
-        raise MeasureError(f"{path}: time does not increase at line {line}")
+        raise MeasureError(f"{path}: {scale} does not increase at line {line}")
 
     return Record(path, names, data)
 

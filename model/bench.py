@@ -1,0 +1,185 @@
+"""Fit the real-number model to the transistors at one corner and compare its 12 dB gain at 1 MHz."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from measure.settle import settling
+from measure.thd import harmonic_amplitudes
+from measure.waveform import MeasureError, print_figure, read_record, report, run
+from model import fit
+
+PROGRAM = "model.bench"
+ROOT = Path.cwd()
+DECKS = ROOT / "benches" / "model"
+CODES = (0, 1, 2, 3)
+TONE_HZ = 1e6
+OUTPUT_PEAK = 0.3
+RESET_RELEASE = 0.2005e-6
+SETTLE_HOLD = 1e-6
+MODEL_CYCLES = 4
+MODEL_SOURCES = ("model/dawva_tone_tb.sv", "rtl/dawva.sv", "rtl/dawva_ctrl.sv")
+KIT_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
+
+# Lines of an ngspice log that void its results
+SPICE_ERROR = re.compile(
+    r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error"
+    r"|Timestep too small|no such command|Unable to open|Could not find include",
+    re.M,
+)
+
+
+def required(name):
+    """An environment variable that signoff sets for a command bench."""
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set; run this through signoff")
+    return value
+
+
+def simulate(folder, name, parameters):
+    """Run one deck of benches/model with the corner's header and cells, in its own folder."""
+
+    # Write the deck
+    work = Path(folder) / name
+    work.mkdir(parents=True, exist_ok=True)
+    for old in work.glob("model_*.txt"):
+        old.unlink()
+    deck_name = name.split("_code")[0]
+    lines = [
+        f"DAWVA model bench, {name} at {os.environ.get('SIGNOFF_CORNER', 'unknown corner')}",
+        f".include {required('SIGNOFF_HEADER')}",
+        f".include {required('SIGNOFF_NETLIST')}",
+        f".include {ROOT / 'circuits' / 'dawva_core.sp'}",
+        f".include {ROOT / 'benches' / 'parts.sp'}",
+    ]
+    lines += [f".param {key}={value:.9g}" for key, value in parameters.items()]
+    lines += [f".include {DECKS / 'fixture.sp'}", f".include {DECKS / (deck_name + '.sp')}", ".end"]
+    deck = work / "deck.sp"
+    deck.write_text("\n".join(lines) + "\n")
+
+    # Run it on one thread
+    report(PROGRAM, f"running {name}")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (work / "deck.log").write_text(log)
+    errors = [match.group(0).strip() for match in SPICE_ERROR.finditer(log)]
+    if done.returncode != 0 or errors:
+        reason = errors[0] if errors else f"exit status {done.returncode}"
+        raise MeasureError(f"ngspice failed in {name}: {reason}; see {work / 'deck.log'}")
+    return work
+
+
+def sweep_of_code(folder, code):
+    """Gain against frequency of one code, from its AC deck."""
+    work = simulate(folder, f"ac_code{code}", {"gain_code": code})
+    record = read_record(work / "model_ac.txt", scale="frequency")
+    return record.scale, record.column("gain_db")
+
+
+def tone_record(folder, tone):
+    """Input and output of the 12 dB tone deck."""
+    work = simulate(folder, "tone", {"gain_code": 3, "tone": tone})
+    record = read_record(work / "model_tone.txt")
+    return record.time, record.column("vin"), record.column("vout")
+
+
+def noise_density(folder):
+    """Input-referred density at 1 MHz and 12 dB."""
+    work = simulate(folder, "noise", {"gain_code": 3})
+    record = read_record(work / "model_noise.txt", scale="frequency")
+    return fit.value_at(record.scale, record.column("vin_density"), TONE_HZ, "noise sweep")
+
+
+def settle_seconds(folder):
+    """Settling of the 12 dB output to 1% after reset is released."""
+    work = simulate(folder, "settle", {"gain_code": 3})
+    record = read_record(work / "model_settle.txt")
+    return settling(record.time, record.column("vout"), RESET_RELEASE, hold=SETTLE_HOLD).seconds
+
+
+def run_model(folder, parameters, amplitude):
+    """Gain in dB of the SystemVerilog model at 12 dB and 1 MHz, from Icarus."""
+
+    # Find the kit's cell models
+    kit = Path(required("PDK_ROOT")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    sources = [ROOT / source for source in MODEL_SOURCES] + [kit / name for name in KIT_MODELS]
+    for source in sources:
+        if not source.is_file():
+            raise MeasureError(f"missing {source}")
+
+    # Compile with this corner's parameters
+    work = Path(folder) / "icarus"
+    work.mkdir(parents=True, exist_ok=True)
+    overrides = dict(parameters, CODE=3, TONE_HZ=TONE_HZ, TONE_AMPLITUDE=amplitude,
+                     RECORD_CYCLES=MODEL_CYCLES)
+    command = ["iverilog", "-g2012", "-o", str(work / "tone.vvp")]
+    command += [f"-Pdawva_tone_tb.{key}={value:.9g}" for key, value in overrides.items()]
+    command += [str(source) for source in sources]
+    report(PROGRAM, "compiling the model in Icarus")
+    done = subprocess.run(command, capture_output=True, text=True)
+    (work / "compile.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise MeasureError(f"iverilog failed; see {work / 'compile.log'}")
+
+    # Run the tone
+    record_path = work / "model_record.txt"
+    if record_path.exists():
+        record_path.unlink()
+    report(PROGRAM, "running the model's 12 dB tone")
+    done = subprocess.run(["vvp", "-n", str(work / "tone.vvp"), f"+record={record_path}"],
+                          capture_output=True, text=True)
+    (work / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise MeasureError(f"vvp failed; see {work / 'run.log'}")
+    record = read_record(record_path)
+    fundamental = harmonic_amplitudes(record.time, record.column("vout"), TONE_HZ,
+                                      MODEL_CYCLES, harmonics=3)[0]
+    return fit.gain_db(fundamental, amplitude)
+
+
+def main(argv):
+    if argv:
+        raise MeasureError(f"takes no arguments, got {' '.join(argv)}")
+    folder = Path(required("SIGNOFF_DIR"))
+    parameters = {}
+
+    # Fit the gain and pole of each code
+    for code in CODES:
+        frequency, gain = sweep_of_code(folder, code)
+        reference_db, pole_hz = fit.dominant_pole(frequency, gain)
+        parameters[f"GAIN_{code}"] = 10 ** (reference_db / 20)
+        parameters[f"POLE_HZ_{code}"] = pole_hz
+        print_figure(f"gain_10k_db_code{code}", reference_db)
+        print_figure(f"pole_mhz_code{code}", pole_hz / 1e6)
+        if code == 3:
+            transistor_db = fit.value_at(frequency, gain, TONE_HZ, "gain sweep")
+
+    # Fit the third-order term at 0.6 Vpp out
+    tone = OUTPUT_PEAK / 2 / 10 ** (transistor_db / 20)
+    time, vin, vout = tone_record(folder, tone)
+    a3, amplitude = fit.cubic_coefficient(time, vin, vout, TONE_HZ, parameters["POLE_HZ_3"])
+    parameters["A3"] = a3
+    print_figure("a3_per_v2", a3)
+
+    # Take the noise and the settling after reset
+    parameters["NOISE_DENSITY"] = noise_density(folder)
+    parameters["SETTLE_S"] = settle_seconds(folder)
+    print_figure("noise_nv", parameters["NOISE_DENSITY"] * 1e9)
+    print_figure("settle_ns", parameters["SETTLE_S"] * 1e9)
+
+    # Keep the parameters for the long records
+    text = "".join(f"{key} = {value:.9g}\n" for key, value in parameters.items())
+    (folder / "model_parameters.txt").write_text(text)
+
+    # Compare the model with the transistors
+    model_db = run_model(folder, parameters, amplitude)
+    print_figure("transistor_gain_db", transistor_db)
+    print_figure("model_gain_db", model_db)
+    print_figure("gain_error_db", model_db - transistor_db)
+
+
+if __name__ == "__main__":
+    sys.exit(run(PROGRAM, main, sys.argv[1:]))
