@@ -5,7 +5,8 @@ DAWVA wakeup bench
 * 2 pF across its outputs and one with 4 pF from each output to VOCM, and
 * each core writes its own record for measure.settle. The sequencer is
 * shared so that its transistors are simulated once, and its outputs carry
-* the pins of both cores. The run stops at 6.25 us, which leaves
+* the pins of both cores. A third record holds the first core's output with
+* READY for the datasheet. The run stops at 6.25 us, which leaves
 * measure.settle its 1 us hold after a settling time of up to 5 us.
 .include build/ctrl/dawva_ctrl.sp
 .include circuits/dawva_core.sp
@@ -78,5 +79,8 @@ let vout = v(outp1) - v(outn1)
 wrdata wakeup_differential.txt vout
 let vout = v(outp2) - v(outn2)
 wrdata wakeup_common.txt vout
+let vout = v(outp1) - v(outn1)
+let ready_v = v(ready)
+wrdata wakeup_ready.txt vout ready_v
 .endc
 .end
