@@ -15,7 +15,7 @@ module dawva_ctrl_reset_tb;
 
   int checks = 0;
   int unknown_outputs = 0;
-  bit [6:0] seen_unknown = '0;
+  bit [9:0] seen_unknown = '0;
 
   dawva_ctrl dut (
       .CLK  (CLK),
@@ -31,27 +31,59 @@ module dawva_ctrl_reset_tb;
       .S2   (S2)
   );
 
+`ifdef DAWVA_MODEL
+  // Model on the same pins
+  real INP = 0.66;
+  real INN = 0.64;
+  real VOCM = 0.55;
+  real OUTP, OUTN;
+  wire MODEL_READY;
+
+  dawva model (
+      .READY(MODEL_READY),
+      .*
+  );
+`endif
+
   always #(CLOCK_PERIOD / 2) CLK = ~CLK;
 
-  // Check every output for x or z
+  // Count an output that is unknown
   // Each output that is ever unknown is counted once and reported at its
   // first occurrence.
+  task automatic note_unknown(input int index, input string name, input bit unknown,
+                              input string value, input string phase);
+    if (unknown && !seen_unknown[index]) begin
+      seen_unknown[index] = 1'b1;
+      unknown_outputs++;
+      $display("  UNKNOWN  %s = %s %s (at %0.1f ns)", name, value, phase, $realtime);
+    end
+  endtask
+
+  // Check every output for x or z
+  // A real output has no x or z, so the model's OUTP and OUTN count as
+  // unknown when they are not a number.
   task automatic check_known(input string phase);
     logic [6:0] value;
     string names[7] = '{"EN", "ENB", "RST", "READY", "S0", "S1", "S2"};
     value = {S2, S1, S0, READY, RST, ENB, EN};
     checks++;
-    for (int i = 0; i < 7; i++) begin
-      if ((value[i] !== 1'b0 && value[i] !== 1'b1) && !seen_unknown[i]) begin
-        seen_unknown[i] = 1'b1;
-        unknown_outputs++;
-        $display("  UNKNOWN  %s = %b %s (at %0.1f ns)", names[i], value[i], phase, $realtime);
-      end
-    end
+    for (int i = 0; i < 7; i++)
+      note_unknown(i, names[i], value[i] !== 1'b0 && value[i] !== 1'b1,
+                   $sformatf("%b", value[i]), phase);
+`ifdef DAWVA_MODEL
+    note_unknown(7, "READY of the model", MODEL_READY !== 1'b0 && MODEL_READY !== 1'b1,
+                 $sformatf("%b", MODEL_READY), phase);
+    note_unknown(8, "OUTP of the model", OUTP != OUTP, $sformatf("%g", OUTP), phase);
+    note_unknown(9, "OUTN of the model", OUTN != OUTN, $sformatf("%g", OUTN), phase);
+`endif
   endtask
 
   initial begin
-    $display("dawva_ctrl_reset_tb: start");
+`ifdef DAWVA_MODEL
+    $display("dawva_ctrl_reset_tb: start, with the model's READY, OUTP and OUTN");
+`else
+    $display("dawva_ctrl_reset_tb: start, without the model");
+`endif
 
     // Assert PD with the gain pins still unknown
     $display("PD asserted from unknown state, G1 G0 unknown");

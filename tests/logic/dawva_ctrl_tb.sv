@@ -4,21 +4,12 @@
 
 module dawva_ctrl_tb;
 
-  localparam real CLOCK_PERIOD = 50.0;
-  localparam int SYNC_EDGES = 3;
-  localparam int RESET_CYCLES = 56;
-  localparam int SETTLE_CYCLES = 4;
-  localparam int CODE_EDGES = 4;
-  localparam int EDGE_LIMIT = 200;
+  `include "bench_common.svh"
 
-  logic CLK = 1'b0;
-  logic PD;
-  logic G1 = 1'b0;
-  logic G0 = 1'b1;
+  localparam int CODE_EDGES = 4;
+
   wire  EN, ENB, RST, READY, S0, S1, S2;
 
-  int checks = 0;
-  int failures = 0;
   int violations = 0;
   int samples = 0;
   int pd_high_time = 0;
@@ -42,29 +33,6 @@ module dawva_ctrl_tb;
 
   // Note the CLK phase at each release of PD
   always @(negedge PD) released_in_high = CLK;
-
-  // Record one check
-  task automatic check(input string name, input bit ok);
-    checks++;
-    if (ok) begin
-      $display("  pass  %s", name);
-    end else begin
-      failures++;
-      $display("  FAIL  %s (at %0.1f ns)", name, $realtime);
-    end
-  endtask
-
-  // Step to just after the next rising CLK edge
-  task automatic next_edge();
-    @(posedge CLK);
-    #1;
-  endtask
-
-  // Step to the middle of the low CLK phase
-  task automatic mid_low();
-    @(negedge CLK);
-    #(CLOCK_PERIOD / 4);
-  endtask
 
   function automatic bit outputs_off();
     return EN === 1'b0 && ENB === 1'b1 && RST === 1'b1 && READY === 1'b0 &&
@@ -205,20 +173,13 @@ module dawva_ctrl_tb;
                     decode(code), CODE_EDGES, S2, S1, S0), {S2, S1, S0} === decode(code));
   endtask
 
-  // Change the code with the bits on either side of a clock edge
-  // The first bit changes 0.1 ns before the edge and the second 0.1 ns
-  // after it, so the first sample holds a code that is neither old nor new.
+  // Check a code change across a clock edge
   task automatic skewed_change(input logic [1:0] from_code, input logic [1:0] to_code,
                                input bit g1_first);
     logic [2:0] seen;
     bit wrong;
     apply_code(from_code);
-    @(negedge CLK);
-    #(CLOCK_PERIOD / 2 - 0.1);
-    if (g1_first) G1 = to_code[1];
-    else G0 = to_code[0];
-    #0.2;
-    {G1, G0} = to_code;
+    skew_code(to_code, g1_first);
     wrong = 1'b0;
     repeat (8) begin
       next_edge();
@@ -235,6 +196,7 @@ module dawva_ctrl_tb;
     bit steady;
 
     $display("dawva_ctrl_tb: start");
+    {G1, G0} = 2'd1;
 
     // Assert PD after time zero so that the reset is an event
     #5;
@@ -307,14 +269,7 @@ module dawva_ctrl_tb;
 
     // Code changes across a clock edge
     $display("code changes across a clock edge");
-    skewed_change(2'd1, 2'd2, 1'b1);
-    skewed_change(2'd1, 2'd2, 1'b0);
-    skewed_change(2'd2, 2'd1, 1'b1);
-    skewed_change(2'd2, 2'd1, 1'b0);
-    skewed_change(2'd0, 2'd3, 1'b1);
-    skewed_change(2'd0, 2'd3, 1'b0);
-    skewed_change(2'd3, 2'd0, 1'b1);
-    skewed_change(2'd3, 2'd0, 1'b0);
+    skewed_changes();
 
     // Switch gates in power-down
     $display("switch gates in power-down");
