@@ -65,6 +65,48 @@ enables the bias and shorts OUTP to OUTN for 56 clock cycles. It
 then releases the short, waits 4 more cycles and asserts READY. A new gain
 code is taken only after two successive samples of both pins agree.
 
+## Real-number model
+
+`rtl/dawva.sv` is a SystemVerilog real-number model of the whole macro for
+system simulation. It has the macro's pins, with INP, INN, VOCM, OUTP and
+OUTN as reals, and it instantiates the sequencer `rtl/dawva_ctrl.sv`, so the
+wake-up and the gain code behave as in silicon. The analog path steps on a
+fixed 1 ns grid, so it runs in Icarus. With x = INP - INN it computes
+
+    out = w(t) * H(s) * G[code] * (x - a3 * x^3),    H(s) = 1 / (1 + s / (2 pi f_p[code]))
+
+where x carries a seeded white input noise of the transistors' density at
+1 MHz, and OUTP and OUTN sit at VOCM plus and minus out/2. The recovery w is
+zero while the macro is asleep or in reset, and after RST falls it rises as
+a first-order step that reaches 1% of final at the core's own settling time.
+The wake-up delay is then the sequencer's count plus that settling.
+
+| Parameter | Meaning | Taken from |
+|---|---|---|
+| GAIN_0 to GAIN_3 | Differential gain of each code | AC sweep of each code, gain at 10 kHz |
+| POLE_HZ_0 to POLE_HZ_3 | Dominant pole of each code | The same sweep, 3.01 dB below the 10 kHz gain |
+| A3 | Third-order coefficient of the input | Third harmonic of a 1 MHz tone at 12 dB and 0.6 Vpp out, referred back through the pole |
+| NOISE_DENSITY | Input-referred white noise | .noise at 1 MHz and 12 dB |
+| SETTLE_S | Settling to 1% after reset is released | A transient of the core at 12 dB with 20 mV in, RST released by the bench |
+
+The command bench `model` (`model/bench.py`) runs these decks from
+`benches/model/` on the corner's extracted core, then runs the model in
+Icarus with the fitted parameters and a 1 MHz tone at 12 dB. It prints
+`model.gain_error_db`, the model's gain at 1 MHz less the transistors' gain
+at 1 MHz from the same AC sweep. The model's figure comes from its own DC
+gain and pole, so the row tests the model. The model's default parameters
+are the fit at tt.
+
+## Sequencer flow
+
+`scripts/run_flow.sh` takes `rtl/dawva_ctrl.sv` through the stock OpenROAD
+flow on sg13g2_stdcell with the configuration in `flow/dawva_ctrl/`. The
+flow repairs and times the design at two Liberty corners, slow
+(sg13g2_stdcell_slow_1p08V_125C) and fast (sg13g2_stdcell_fast_1p32V_m40C),
+with a 50 ns clock and a 5% derate on every cell and net (0.95 early, 1.05
+late). The command bench `flow` prints the routing violations and the worst
+setup and hold slack over both corners.
+
 ## Layout
 
 `layout/dawva_amp.py` draws `dawva_amp` from the kit's PCells with
