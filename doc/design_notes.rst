@@ -752,3 +752,30 @@ there is then an internal node of a control-logic cell, xctrl.x_094_, at
 1.135 V, 55 mV above VDD and inside the VDD + 0.1 V of the specification. The
 other crossings read as before, with the clock gate's internal node highest,
 within 3 mV of VDD.
+
+Real-number model
+-----------------
+
+The model bench fits the model to the extracted core at each corner, then
+runs the model in Icarus. Over the 30 mismatch samples at ss_cold
+(``signoff sim signoff/dawva.toml model --corner ss_cold --samples 30`` on
+commit cb37d52) the model's 12 dB gain at 1 MHz lies 0.024 to 0.032 dB below
+the transistors', with the transistors' own gain spreading from 11.81 to
+12.16 dB. The reset settling reads 133 to 135 ns and the third-order
+coefficient 0.43 to 0.68 per V². At the seven crossings of the studies
+configuration, run on the same commit with ``--samples 0``, the model lies
+0.027 to 0.091 dB below the transistors. The largest gap, at ff, 70 C and
+1.08 V, comes from the peaking near the pole at fast corners, which a
+single pole fitted at 3 dB does not carry.
+
+Auxiliary amplifier fault moved the gain by 0.04 dB
+   The first candidate for the planted circuit fault drew the main
+   auxiliary amplifier's output mirror, XMD and XMO, at L = 0.8 um in place
+   of 8 um, so that the amplifier lost most of its gain. On the extracted
+   core of commit cb37d52 the 12 dB gain error moved from -0.013 to
+   -0.028 dB at tt and from -0.051 to -0.092 dB at ss_cold, and the
+   bandwidth at ss_cold fell from 5.56 to 5.20 MHz. No row caught it, since
+   the loop gain that is left still holds the triode drains. The planted
+   fault copies the 8 dB segment into the negative half's 12 dB segment
+   instead, which moves the model's 12 dB gain and pole and fails
+   gain_error by -0.62 to -0.69 dB at code 3.
