@@ -752,3 +752,174 @@ there is then an internal node of a control-logic cell, xctrl.x_094_, at
 1.135 V, 55 mV above VDD and inside the VDD + 0.1 V of the specification. The
 other crossings read as before, with the clock gate's internal node highest,
 within 3 mV of VDD.
+
+Model records
+-------------
+
+``make records`` runs the records that are too long for CI on the
+real-number model in Icarus. It runs the model bench at tt into
+``build/records/model``, then ``python3 -m model.records`` on the parameters
+that the bench wrote, and leaves a CSV file for each record and a results
+table in ``build/records``. The script holds each figure against what the
+model's parameters predict and exits with an error when one misses. The
+figures below come from the commands of ``make records`` on commit 647c382,
+model parameters from the model bench at tt. The script took 20 s and the
+whole target 48 s on one thread. The records run at tt alone.
+
+THD against output amplitude
+   Each code takes a 1 MHz tone at eight output amplitudes, set through the
+   code's gain and pole, with the model's noise off. THD comes from 8 whole
+   cycles after READY and 1 us of settling. The model's only nonlinearity is
+   its third-order term, so THD is the third harmonic, and every point lies
+   within 0.002 dB of what A3 and the pole predict, against the 0.1 dB that
+   the script allows. The third-order term compresses the output below the
+   set amplitude, by up to 10% at code 0 and 1.2 Vpp, and
+   ``thd_amplitude.csv`` holds the amplitude measured.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Output set, Vpp
+        - Code 0
+        - Code 1
+        - Code 2
+        - Code 3
+      * - 0.1
+        - -72.70 dB
+        - -80.82 dB
+        - -89.04 dB
+        - -97.50 dB
+      * - 0.2
+        - -60.64 dB
+        - -68.77 dB
+        - -76.99 dB
+        - -85.46 dB
+      * - 0.3
+        - -53.56 dB
+        - -61.72 dB
+        - -69.94 dB
+        - -78.41 dB
+      * - 0.45
+        - -46.45 dB
+        - -54.65 dB
+        - -62.89 dB
+        - -71.37 dB
+      * - 0.6
+        - -41.36 dB
+        - -49.61 dB
+        - -57.88 dB
+        - -66.36 dB
+      * - 0.8
+        - -36.18 dB
+        - -44.55 dB
+        - -52.85 dB
+        - -61.35 dB
+      * - 1.0
+        - -32.07 dB
+        - -40.58 dB
+        - -48.94 dB
+        - -57.46 dB
+      * - 1.2
+        - -28.61 dB
+        - -37.30 dB
+        - -45.73 dB
+        - -54.28 dB
+
+   The model bench fits A3 on the transistors at code 3 and 0.6 Vpp, and the
+   model applies it to the input at every code. A lower code needs a larger
+   input for the same output, so its THD is worse. Only code 3 has a
+   transistor THD bench, so the columns of codes 0 to 2 are the model's
+   extrapolation and have not been compared with the circuit.
+
+Long spectrum at 12 dB
+   A 1 MHz tone at 0.6 Vpp out at code 3 runs for 1049 whole cycles with the
+   model's noise on and its seed at 1. The last 2^20 samples at the 1 ns step
+   go through a Kaiser window of beta 20. The input noise is the output
+   density from 2 to 4 MHz, with the harmonics' bins left out, divided by
+   GAIN_3 and the pole at each bin. SNDR and SFDR take the whole band up to
+   500 MHz, the Nyquist frequency of the step, unless a band is named.
+   ``spectrum.csv`` holds the output density of each bin up to 5 MHz and of
+   groups of 1024 bins above.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Record
+        - From the parameters
+      * - Output at 1 MHz
+        - 0.5991 Vpp
+        - 0.5991 Vpp
+      * - THD over the 1049 cycles
+        - -66.16 dB
+        - -66.36 dB without noise
+      * - Input noise, 2 to 4 MHz
+        - 69.49 nV/rtHz
+        - 72.25 nV/rtHz
+      * - SNDR
+        - 47.22 dB
+        -
+      * - SNDR to 5 MHz
+        - 50.92 dB
+        -
+      * - SFDR, third harmonic
+        - 65.31 dB
+        -
+
+   The noise reads 3.8% low, within the 7.5% that the script allows. On
+   synthetic white noise of the same length the estimate spreads by 2.3%
+   (one sigma), as the tests show. THD reads 0.2 dB higher and SFDR 1.05 dB
+   lower than the third harmonic alone gives, because the noise in the
+   harmonics' bins adds to them.
+
+Gain changes between frames
+   Five frames run at codes 3, 0, 1, 2 and 3, with the noise off and a
+   1 MHz input of 0.0756 V peak differential, which gives 0.6 Vpp at 12 dB.
+   Each frame raises PD, sets G1 and G0, lowers PD and waits for READY. Its
+   gain comes from 8 whole cycles that start 1 us after READY, and it is
+   held within 0.01 dB of GAIN_n times the pole's magnitude at 1 MHz,
+   compressed by the third-order term.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Frame
+        - Code
+        - Gain
+        - From the parameters
+      * - 1
+        - 3
+        - 11.9533 dB
+        - 11.9533 dB
+      * - 2
+        - 0
+        - -0.1242 dB
+        - -0.1242 dB
+      * - 3
+        - 1
+        - 3.9032 dB
+        - 3.9032 dB
+      * - 4
+        - 2
+        - 7.9277 dB
+        - 7.9277 dB
+      * - 5
+        - 3
+        - 11.9533 dB
+        - 11.9533 dB
+
+   Inside the fifth frame the pins first show code 0 for one clock period,
+   which one rising CLK edge samples. That value never stands in two
+   successive samples, so the model keeps code 3. The pins then move to
+   code 1, 10 ns after a rising edge. A new code passes two synchroniser
+   stages and the stage that holds the sample before it, and the switch
+   gates load it on the fourth rising edge, 190 ns after the pins moved.
+   The 12 dB gain holds over the 8 cycles up to that edge. The output then
+   moves to the new amplitude through the pole of code 1, with its time
+   constant of 10.6 ns, and the 8 cycles from 1.8 us after the switch read
+   the same 4 dB gain as frame 3. ``code_change.csv`` holds the output from
+   0.5 us before the pins move to 0.5 us after the switch.
+
+   While PD is high the switch gates stay reset, which the model reads as
+   code 3. After PD falls the new code reaches them within 140 ns, while
+   the wake-up still holds reset, so every frame starts at its own code.
