@@ -14,7 +14,7 @@ STUDIES := studies/dawva_studies.toml
 CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_low,ss_cold_passive_bcs,ff_hot_passive_wcs,tt_passive_wcs,tt_passive_bcs
 CROSSING_BENCHES := ac loop_aux loop_replica loop_cmfb thd powerdown
 
-.PHONY: all ctrl layout extract logic test pytest signoff mismatch-breakdown wakeup-mismatch crossings clean
+.PHONY: all ctrl layout extract logic test pytest signoff mismatch-breakdown wakeup-mismatch crossings records clean
 
 # Run the whole macro at typical
 all: $(CTRL)
@@ -72,6 +72,11 @@ wakeup-mismatch: $(CTRL)
 # Run each block's shortest bench at the crossings of the ranges, outside CI
 crossings: $(CTRL)
 	signoff sim $(STUDIES) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(J) --out build/crossings
+
+# Run the model's long records at tt, outside CI
+records: $(CTRL) $(MERGED_NETLIST)
+	signoff sim $(CONFIG) model --corner tt -j 1 --out build/records/model
+	$(PYTHON) -m model.records --parameters build/records/model/spec/model/tt/model_parameters.txt --out build/records
 
 clean:
 	rm -rf build

@@ -9,7 +9,8 @@ from pathlib import Path
 from measure.settle import settling
 from measure.thd import harmonic_amplitudes
 from measure.waveform import MeasureError, print_figure, read_record, report, run
-from model import fit
+from model import fit, icarus
+from model.icarus import required
 
 PROGRAM = "model.bench"
 ROOT = Path.cwd()
@@ -20,8 +21,6 @@ OUTPUT_PEAK = 0.3
 RESET_RELEASE = 0.2005e-6
 SETTLE_HOLD = 1e-6
 MODEL_CYCLES = 4
-MODEL_SOURCES = ("model/dawva_tone_tb.sv", "rtl/dawva.sv", "rtl/dawva_ctrl.sv")
-KIT_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
 
 # Lines of an ngspice log that void its results
 SPICE_ERROR = re.compile(
@@ -29,14 +28,6 @@ SPICE_ERROR = re.compile(
     r"|Timestep too small|no such command|Unable to open|Could not find include",
     re.M,
 )
-
-
-def required(name):
-    """An environment variable that signoff sets for a command bench."""
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set; run this through signoff")
-    return value
 
 
 def simulate(folder, name, parameters):
@@ -102,39 +93,10 @@ def settle_seconds(folder):
 
 def run_model(folder, parameters, amplitude):
     """Gain in dB of the SystemVerilog model at 12 dB and 1 MHz, from Icarus."""
-
-    # Find the kit's cell models
-    kit = Path(required("PDK_ROOT")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
-    sources = [ROOT / source for source in MODEL_SOURCES] + [kit / name for name in KIT_MODELS]
-    for source in sources:
-        if not source.is_file():
-            raise MeasureError(f"missing {source}")
-
-    # Compile with this corner's parameters
-    work = Path(folder) / "icarus"
-    work.mkdir(parents=True, exist_ok=True)
     overrides = dict(parameters, CODE=3, TONE_HZ=TONE_HZ, TONE_AMPLITUDE=amplitude,
                      RECORD_CYCLES=MODEL_CYCLES)
-    command = ["iverilog", "-g2012", "-o", str(work / "tone.vvp")]
-    command += [f"-Pdawva_tone_tb.{key}={value:.9g}" for key, value in overrides.items()]
-    command += [str(source) for source in sources]
-    report(PROGRAM, "compiling the model in Icarus")
-    done = subprocess.run(command, capture_output=True, text=True)
-    (work / "compile.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise MeasureError(f"iverilog failed; see {work / 'compile.log'}")
-
-    # Run the tone
-    record_path = work / "model_record.txt"
-    if record_path.exists():
-        record_path.unlink()
-    report(PROGRAM, "running the model's 12 dB tone")
-    done = subprocess.run(["vvp", "-n", str(work / "tone.vvp"), f"+record={record_path}"],
-                          capture_output=True, text=True)
-    (work / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise MeasureError(f"vvp failed; see {work / 'run.log'}")
-    record = read_record(record_path)
+    report(PROGRAM, "running the model's 12 dB tone in Icarus")
+    record = icarus.simulate(Path(folder) / "icarus", "dawva_tone_tb", overrides)
     fundamental = harmonic_amplitudes(record.time, record.column("vout"), TONE_HZ,
                                       MODEL_CYCLES, harmonics=3)[0]
     return fit.gain_db(fundamental, amplitude)
