@@ -49,3 +49,14 @@
     INP = INPUT_COMMON_MODE + TONE_AMPLITUDE / 2.0 * $sin(2.0 * PI * TONE_HZ * $realtime * 1e-9);
     INN = INPUT_COMMON_MODE - TONE_AMPLITUDE / 2.0 * $sin(2.0 * PI * TONE_HZ * $realtime * 1e-9);
   end
+
+  // Wait for READY, with a limit
+  task automatic wait_ready(input int code);
+    fork
+      wait (READY === 1'b1);
+      #(READY_LIMIT_NS);
+    join_any
+    disable fork;
+    if (READY !== 1'b1) $fatal(1, "READY did not rise within %g ns at code %0d", READY_LIMIT_NS, code);
+    $display("code %0d, READY at %0.1f ns", code, $realtime);
+  endtask

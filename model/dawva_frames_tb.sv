@@ -44,16 +44,7 @@ module dawva_frames_tb;
 
   // Wait for READY, then hold a frame of tone
   task automatic run_frame(input int code);
-    fork
-      wait (READY === 1'b1);
-      #(READY_LIMIT_NS);
-    join_any
-    disable fork;
-    if (READY !== 1'b1) begin
-      $fatal(1, "dawva_frames_tb: READY did not rise within %g ns at code %0d", READY_LIMIT_NS,
-             code);
-    end
-    $display("dawva_frames_tb: code %0d, READY at %0.1f ns", code, $realtime);
+    wait_ready(code);
     #(SETTLE_NS + FRAME_CYCLES * 1e9 / TONE_HZ);
   endtask
 

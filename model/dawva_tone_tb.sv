@@ -25,15 +25,7 @@ module dawva_tone_tb;
     PD = 1'b1;
     #(2 * CLOCK_PERIOD + 10.0);
     PD = 1'b0;
-    fork
-      wait (READY === 1'b1);
-      #(READY_LIMIT_NS);
-    join_any
-    disable fork;
-    if (READY !== 1'b1) begin
-      $fatal(1, "dawva_tone_tb: READY did not rise within %g ns", READY_LIMIT_NS);
-    end
-    $display("dawva_tone_tb: READY at %0.1f ns", $realtime);
+    wait_ready(CODE);
 
     // Settle, then write whole cycles of the differential output
     #(SETTLE_NS);

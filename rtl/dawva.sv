@@ -58,19 +58,7 @@ module dawva #(
   int code;
 
   // Sequencer, gain decoder and clock gate
-  dawva_ctrl control (
-      .CLK  (CLK),
-      .PD   (PD),
-      .G1   (G1),
-      .G0   (G0),
-      .EN   (EN),
-      .ENB  (ENB),
-      .RST  (RST),
-      .READY(READY),
-      .S0   (S0),
-      .S1   (S1),
-      .S2   (S2)
-  );
+  dawva_ctrl control (.*);
 
   // Draw a unit normal sample by Box-Muller
   function automatic real unit_normal();
