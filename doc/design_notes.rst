@@ -789,9 +789,9 @@ real-number model in Icarus. It runs the model bench at tt into
 that the bench wrote, and leaves a CSV file for each record and a results
 table in ``build/records``. The script holds each figure against what the
 model's parameters predict and exits with an error when one misses. The
-figures below come from the commands of ``make records`` on commit 647c382,
-model parameters from the model bench at tt. The script took 20 s and the
-whole target 48 s on one thread. The records run at tt alone.
+figures below come from ``make records`` on commit 1ae5cdc, with the model
+parameters from the model bench at tt. The script took 18 s and the whole
+target 43 s on one thread. The records run at tt alone.
 
 THD against output amplitude
    Each code takes a 1 MHz tone at eight output amplitudes, set through the
