@@ -14,7 +14,7 @@ STUDIES := studies/dawva_studies.toml
 CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_low,ss_cold_passive_bcs,ff_hot_passive_wcs,tt_passive_wcs,tt_passive_bcs
 CROSSING_BENCHES := ac loop_aux loop_replica loop_cmfb thd powerdown
 
-.PHONY: all ctrl layout extract logic test pytest signoff mismatch-breakdown wakeup-mismatch crossings records clean
+.PHONY: all ctrl layout extract logic test pytest signoff mismatch-breakdown wakeup-mismatch crossings records datasheet clean
 
 # Run the whole macro at typical
 all: $(CTRL)
@@ -77,6 +77,12 @@ crossings: $(CTRL)
 records: $(CTRL) $(MERGED_NETLIST)
 	signoff sim $(CONFIG) model --corner tt -j 1 --out build/records/model
 	$(PYTHON) -m model.records --parameters build/records/model/spec/model/tt/model_parameters.txt --out build/records
+
+# Write the datasheet's tables and plots from the last whole run of the
+# sign-off, outside CI. RUN_NAME names that run in every table and plot.
+RUN_NAME ?= signoff run signoff/dawva.toml
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run build/signoff/dawva --records build/records/thd_amplitude.csv --records-corner tt --name "$(RUN_NAME)"
 
 clean:
 	rm -rf build

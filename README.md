@@ -222,17 +222,19 @@ Run the tests and the whole sign-off:
 
 `make test` draws and extracts the core first, then runs
 `signoff/dawva_amp.toml` and `signoff/dawva.toml`. `make layout` and `make
-extract` run those steps alone, and `make logic` runs the sequencer's
-Icarus benches on their own. The list of
+extract` run those steps alone, and `make logic` runs the Icarus benches on
+their own: the sequencer's self-checking bench, the model's self-checking
+bench and the reset test. The list of
 what is still open is `signoff/pending`, which `make test` prints before the
 sign-off starts.
 
-Four studies run outside CI:
+Five studies run outside CI:
 
 | Target | What it runs | Time |
 |---|---|---|
 | `make mismatch-breakdown` | The 30 seeds of the 12 dB mismatch row on the schematic, with mismatch on in one device group at a time, and each group's mean and sigma | about 2.5 minutes on 8 cores |
 | `make wakeup-mismatch` | The wakeup bench over the 30 mismatch samples at ss_cold | about 47 minutes on 7 cores |
+| `make records` | The model bench at tt, then the model's long records in Icarus: THD against output amplitude at each code, a long spectrum with noise at 12 dB, and gain changes between frames | under a minute on one core |
 | `make crossings` | Each block's shortest bench (ac, loop_aux, loop_replica, loop_cmfb, thd and powerdown) at seven crossings of the specification's ranges | about 7 minutes on 4 cores |
 | `signoff sim studies/dawva_studies.toml ...` | The `gain_parts` bench, which splits the gain at 1 MHz into its factors on the schematic, and mismatch runs of the loop benches at ss_cold | a few minutes a bench |
 
