@@ -7,7 +7,6 @@ import sys
 from pathlib import Path
 
 from measure.settle import settling
-from measure.thd import harmonic_amplitudes
 from measure.waveform import MeasureError, print_figure, read_record, report, run
 from model import fit, icarus
 from model.icarus import required
@@ -21,6 +20,8 @@ OUTPUT_PEAK = 0.3
 RESET_RELEASE = 0.2005e-6
 SETTLE_HOLD = 1e-6
 MODEL_CYCLES = 4
+BAND_EDGE_HZ = 5e6
+SMALL_SIGNAL_PEAK = 0.03
 
 # Lines of an ngspice log that void its results
 SPICE_ERROR = re.compile(
@@ -91,14 +92,15 @@ def settle_seconds(folder):
     return settling(record.time, record.column("vout"), RESET_RELEASE, hold=SETTLE_HOLD).seconds
 
 
-def run_model(folder, parameters, amplitude):
-    """Gain in dB of the SystemVerilog model at 12 dB and 1 MHz, from Icarus."""
-    overrides = dict(parameters, CODE=3, TONE_HZ=TONE_HZ, TONE_AMPLITUDE=amplitude,
-                     RECORD_CYCLES=MODEL_CYCLES)
-    report(PROGRAM, "running the model's 12 dB tone in Icarus")
-    record = icarus.simulate(Path(folder) / "icarus", "dawva_tone_tb", overrides)
-    fundamental = harmonic_amplitudes(record.time, record.column("vout"), TONE_HZ,
-                                      MODEL_CYCLES, harmonics=3)[0]
+def model_gain(folder, parameters, code, frequency):
+    """Small-signal gain in dB of the SystemVerilog model at one code and frequency, from Icarus."""
+    amplitude = SMALL_SIGNAL_PEAK / parameters[f"GAIN_{code}"]
+    overrides = dict(parameters, NOISE_DENSITY=0.0, CODE=code, TONE_HZ=frequency,
+                     TONE_AMPLITUDE=amplitude, RECORD_CYCLES=MODEL_CYCLES)
+    report(PROGRAM, f"running the model at code {code} and {frequency / 1e6:g} MHz in Icarus")
+    record = icarus.simulate(Path(folder) / f"icarus_code{code}_{frequency / 1e6:g}mhz",
+                             "dawva_tone_tb", overrides)
+    fundamental = fit.tone_amplitude(record.time, record.column("vout"), frequency, MODEL_CYCLES)
     return fit.gain_db(fundamental, amplitude)
 
 
@@ -107,6 +109,7 @@ def main(argv):
         raise MeasureError(f"takes no arguments, got {' '.join(argv)}")
     folder = Path(required("SIGNOFF_DIR"))
     parameters = {}
+    sweeps = {}
 
     # Fit the gain and pole of each code
     for code in CODES:
@@ -114,17 +117,16 @@ def main(argv):
         reference_db, pole_hz = fit.dominant_pole(frequency, gain)
         parameters[f"GAIN_{code}"] = 10 ** (reference_db / 20)
         parameters[f"POLE_HZ_{code}"] = pole_hz
+        sweeps[code] = frequency, gain
         print_figure(f"gain_10k_db_code{code}", reference_db)
         print_figure(f"pole_mhz_code{code}", pole_hz / 1e6)
-        if code == 3:
-            transistor_db = fit.value_at(frequency, gain, TONE_HZ, "gain sweep")
 
     # Fit the third-order term at 0.6 Vpp out
+    transistor_db = fit.value_at(*sweeps[3], TONE_HZ, "gain sweep")
     tone = OUTPUT_PEAK / 2 / 10 ** (transistor_db / 20)
     time, vin, vout = tone_record(folder, tone)
-    a3, amplitude = fit.cubic_coefficient(time, vin, vout, TONE_HZ, parameters["POLE_HZ_3"])
-    parameters["A3"] = a3
-    print_figure("a3_per_v2", a3)
+    parameters["A3"] = fit.cubic_coefficient(time, vin, vout, TONE_HZ, parameters["POLE_HZ_3"])[0]
+    print_figure("a3_per_v2", parameters["A3"])
 
     # Take the noise and the settling after reset
     parameters["NOISE_DENSITY"] = noise_density(folder)
@@ -136,11 +138,18 @@ def main(argv):
     text = "".join(f"{key} = {value:.9g}\n" for key, value in parameters.items())
     (folder / "model_parameters.txt").write_text(text)
 
-    # Compare the model with the transistors
-    model_db = run_model(folder, parameters, amplitude)
-    print_figure("transistor_gain_db", transistor_db)
-    print_figure("model_gain_db", model_db)
-    print_figure("gain_error_db", model_db - transistor_db)
+    # Compare the model with the transistors at 1 MHz and at the band edge
+    # Both sides are small-signal and the model's noise is off, so the
+    # figures compare gain and pole alone.
+    for code in CODES:
+        for frequency, suffix in ((TONE_HZ, ""), (BAND_EDGE_HZ, "_5mhz")):
+            transistor = fit.value_at(*sweeps[code], frequency, "gain sweep")
+            error = model_gain(folder, parameters, code, frequency) - transistor
+            print_figure(f"gain_error{suffix}_db_code{code}", error)
+            if code == 3:
+                print_figure(f"transistor_gain{suffix}_db", transistor)
+                print_figure(f"model_gain{suffix}_db", transistor + error)
+                print_figure(f"gain_error{suffix}_db", error)
 
 
 if __name__ == "__main__":

@@ -93,6 +93,27 @@ def cubic_coefficient(time, vin, vout, f0, pole_hz, cycles=2):
     return -4 * rho / (1 - 3 * amplitude ** 2 * rho), amplitude
 
 
+def tone_amplitude(time, values, f0, cycles):
+    """Peak amplitude at f0 over the last whole cycles, by a least-squares fit on the samples.
+
+    The fit needs no resampling, so it holds for a record whose step is
+    coarse against f0, as long as the window holds more samples than the
+    three unknowns.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    start = time[-1] - cycles / f0
+    if cycles < 1 or start < time[0] - 1e-9 / f0:
+        raise MeasureError(f"record holds fewer than {cycles} whole periods of {f0:g} Hz")
+    window = time > start + 1e-6 / f0
+    if np.count_nonzero(window) < 8 * cycles:
+        raise MeasureError(f"record has too few samples for {cycles} periods of {f0:g} Hz")
+    phase = 2 * np.pi * f0 * time[window]
+    basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones_like(phase)))
+    solution = np.linalg.lstsq(basis, values[window], rcond=None)[0]
+    return float(math.hypot(solution[0], solution[1]))
+
+
 def gain_db(amplitude_out, amplitude_in):
     """Gain in dB of two peak amplitudes."""
     if not amplitude_out > 0 or not amplitude_in > 0:

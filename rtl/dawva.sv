@@ -78,8 +78,6 @@ module dawva #(
     recovery_step = 1.0 - $exp(-STEP_S * $ln(100.0) / SETTLE_S);
     y = 0.0;
     w = 0.0;
-    OUTP = 0.0;
-    OUTN = 0.0;
   end
 
   // Take the code from the switch gates
@@ -101,6 +99,11 @@ module dawva #(
     else y = y + pole_step[code] * (u - y);
     if (EN !== 1'b1 || RST !== 1'b0) w = 0.0;
     else w = w + recovery_step * (1.0 - w);
+  end
+
+  // Drive the outputs around VOCM
+  // They follow VOCM at once, so they sit at VOCM from time zero.
+  always_comb begin
     OUTP = VOCM + w * y / 2.0;
     OUTN = VOCM - w * y / 2.0;
   end

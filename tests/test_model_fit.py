@@ -86,6 +86,19 @@ def test_cubic_ignores_the_pole_only_when_told_the_right_one():
     assert wrong == pytest.approx(0.4 * abs(fit.one_pole(3 * F0, 6.5e6) / fit.one_pole(F0, 6.5e6)), rel=0.01)
 
 
+@pytest.mark.parametrize("f0", [1e6, 5e6])
+def test_tone_amplitude_on_a_coarse_step_is_exact(f0):
+    time = np.arange(0, 5e-6, 1e-9)
+    values = 0.25 + 0.3 * np.cos(2 * np.pi * f0 * time + 0.7) + 0.01 * np.cos(6 * np.pi * f0 * time)
+    assert fit.tone_amplitude(time, values, f0, 4) == pytest.approx(0.3, rel=1e-6)
+
+
+def test_tone_amplitude_fails_on_a_record_shorter_than_asked():
+    time = np.arange(0, 2e-6, 1e-9)
+    with pytest.raises(MeasureError, match="fewer than 4 whole periods"):
+        fit.tone_amplitude(time, np.cos(2 * np.pi * 1e6 * time), 1e6, 4)
+
+
 def test_linear_tone_gives_no_cubic():
     time, vin, vout = cubic_tone(0.0)
     assert abs(fit.cubic_coefficient(time, vin, vout, F0, 6.5e6)[0]) < 1e-6
