@@ -299,12 +299,18 @@ cell models:
         $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
         $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
 
-At 12 dB and 1 MHz the model's gain agrees with the transistors' within
-0.25 dB at each corner, which the model_agreement row checks. The model
-carries no supply, common-mode or temperature behaviour of its own, and its
-noise is white at the density that .noise gives at 1 MHz, while the
-transistors' density rises at low frequency and above a few MHz (see the
-noise figure).
+At 12 dB and 1 MHz the model's small-signal gain agrees with the
+transistors' within 0.25 dB at each corner, which the model_agreement row
+checks, and at 5 MHz within 0.5 dB, which the project's own
+model_agreement_band_edge row checks. One pole does not carry the
+transistors' peaking at the low codes, so at 5 MHz the model lies about 0.4
+to 0.5 dB below the transistors at codes 0 and 1. The third-order term is
+fitted at 12 dB, so the model's THD at codes 0 to 2 is an extrapolation.
+The model carries no supply, common-mode or temperature behaviour of its
+own, and its noise is white at the density that .noise gives at 1 MHz,
+while the transistors' density rises at low frequency and above a few MHz
+(see the noise figure). Drive PD high after time zero in your testbench,
+since a PD that starts high with no event leaves READY unknown.
 
 Figures
 -------

@@ -757,16 +757,35 @@ Real-number model
 -----------------
 
 The model bench fits the model to the extracted core at each corner, then
-runs the model in Icarus. Over the 30 mismatch samples at ss_cold
-(``signoff sim signoff/dawva.toml model --corner ss_cold --samples 30`` on
-commit cb37d52) the model's 12 dB gain at 1 MHz lies 0.024 to 0.032 dB below
-the transistors', with the transistors' own gain spreading from 11.81 to
+runs the model in Icarus and compares both small-signal. Over the 30
+mismatch samples at ss_cold (``signoff sim signoff/dawva.toml model
+--corner ss_cold --samples 30`` on commit d00591e) the model's 12 dB gain
+lies 0.010 to 0.012 dB below the transistors' at 1 MHz and 0.022 to 0.025 dB
+below at 5 MHz, while the transistors' own 12 dB gain spreads from 11.81 to
 12.16 dB. The reset settling reads 133 to 135 ns and the third-order
 coefficient 0.43 to 0.68 per V². At the seven crossings of the studies
 configuration, run on the same commit with ``--samples 0``, the model lies
-0.027 to 0.091 dB below the transistors. The largest gap, at ff, 70 C and
-1.08 V, comes from the peaking near the pole at fast corners, which a
-single pole fitted at 3 dB does not carry.
+0.016 to 0.035 dB below the transistors at 1 MHz and 0.027 to 0.178 dB
+below at 5 MHz. The largest band-edge gap is at ff, 70 C and 1.08 V, where
+the transistors' 12 dB response falls more slowly above its pole than one
+pole does.
+
+Model compared at 0.6 Vpp against a small-signal gain
+   The first model bench measured the model with its 0.6 Vpp tone, where
+   the third-order term compresses it, against the transistors'
+   small-signal AC gain. At ff, 70 C and 1.08 V the model then read
+   0.091 dB low, and 0.066 dB of that was the cubic's compression. The
+   transistors' third harmonic there is not in phase with a memoryless
+   cubic after the pole is referred out, and their own tone compresses
+   only 0.017 dB. Both sides are now small-signal, with the model's noise
+   off.
+
+Model agreement at 1 MHz passed a broken model
+   With every pole of the model doubled, model_agreement still read
+   -0.025 to +0.077 dB, since the 12 dB pole moves the gain at 1 MHz by only
+   about 0.1 dB. The model bench now also compares the gain at 5 MHz, where
+   such a model reads 0.9 to 1.7 dB off, and the project's own row
+   model_agreement_band_edge holds it.
 
 Auxiliary amplifier fault moved the gain by 0.04 dB
    The first candidate for the planted circuit fault drew the main
@@ -789,7 +808,7 @@ real-number model in Icarus. It runs the model bench at tt into
 that the bench wrote, and leaves a CSV file for each record and a results
 table in ``build/records``. The script holds each figure against what the
 model's parameters predict and exits with an error when one misses. The
-figures below come from ``make records`` on commit 1ae5cdc, with the model
+figures below come from ``make records`` on commit d00591e, with the model
 parameters from the model bench at tt. The script took 18 s and the whole
 target 43 s on one thread. The records run at tt alone.
 

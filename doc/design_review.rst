@@ -374,3 +374,79 @@ extraction has capacitance only.
        studies configuration then read 53.9 degrees in its worst sample,
        and 200 fF from each output to VSS now lowers the CMFB crossover.
      - ``pm_cmfb``, and the studies configuration's ``pm_cmfb_mismatch``
+
+Review of the real-number model
+-------------------------------
+
+The real-number model, its bench, its decks and its planted faults were read
+by one reviewer who had no part in them and saw the specification and the
+plan's sections on control and verification. The reviewer worked in a
+scratch copy, broke the model and the decks one at a time, and ran the model
+bench, the logic benches, the records and both planted faults on commit
+1b97189. Every finding below was checked against that commit, and the
+fixes follow it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Shown by
+   * - A model whose poles were all twice too high, or whose third-order
+       term had the wrong sign, passed model_agreement at every corner
+       (-0.025 to +0.077 dB with the poles doubled, -0.004 to +0.022 dB
+       with the sign turned) and the logic bench,
+       because at 1 MHz the 12 dB pole moves the gain by only about 0.1 dB.
+     - Serious
+     - The model bench also compares the small-signal gain at 5 MHz, and
+       the project's own row holds it at 12 dB within 0.5 dB. A planted
+       fault doubles every pole of the model and reads 0.9 to 1.7 dB there.
+       Tests run the model in Icarus and check its pole and the sign and
+       size of its compression.
+     - ``model_agreement_band_edge``, the fault
+       ``model_pole_angular_twice``, and ``tests/test_model.py``
+   * - The model was measured at 0.6 Vpp out, where its cubic term
+       compresses it, against the transistors' small-signal AC gain. At
+       fast corners the transistors' third harmonic is not in phase with a
+       memoryless cubic, so the model compressed 0.05 to 0.07 dB where the
+       transistors compressed 0.005 to 0.017 dB.
+     - Minor
+     - Both sides of every comparison are now small-signal, with the
+       model's noise off. The design notes' account of the gap at the
+       crossings is corrected.
+     - ``model_agreement`` and the design notes' model section
+   * - One pole fitted at 3 dB misses the transistors' peaking at the low
+       codes. At 5 MHz the model lies 0.45 dB below the transistors at
+       code 0 and 0.41 dB at code 1 at tt.
+     - Minor
+     - Not fitted. The model bench prints the 1 MHz and 5 MHz errors of
+       every code, and the README and the datasheet state them. A pole
+       pair would carry the peaking.
+     - ``model.gain_error_5mhz_db_code0`` to ``code2``
+   * - The model's noise is white at the density of 1 MHz, while the
+       transistors' input density rises to 86 nV/rtHz at 5 MHz at tt, so
+       the model's output noise is 11 to 12% low over 1 to 5 MHz.
+     - Minor
+     - Not changed, since the model carries the 1 MHz density by
+       definition. The README and the datasheet state the shortfall.
+     - ``noise/model_noise.txt`` of the model bench
+   * - OUTP and OUTN were 0 V, not VOCM, until the model's first step at
+       1 ns.
+     - Minor
+     - The outputs follow VOCM at once.
+     - No bench samples the first step yet
+   * - PD held high only by a declaration's initial value gives no reset
+       event, so READY and EN stay unknown.
+     - Minor
+     - The README tells you to drive PD after time zero, as the
+       self-checking bench does.
+     - ``dawva_tb`` and the reset test
+
+The reviewer found sound the model's own 1 MHz gain (11.954 dB predicted
+from its parameters against 11.956 dB from Icarus at tt), its noise density
+over a 2^20-step record, its wake-up delay against the transistor wakeup
+bench at ss_cold (3.021 against 3.032 us), the decks' loads and sources, the
+bench's failure on each of seven broken decks, and both earlier planted
+faults.

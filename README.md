@@ -91,11 +91,26 @@ The wake-up delay is then the sequencer's count plus that settling.
 
 The command bench `model` (`model/bench.py`) runs these decks from
 `benches/model/` on the corner's extracted core, then runs the model in
-Icarus with the fitted parameters and a 1 MHz tone at 12 dB. It prints
-`model.gain_error_db`, the model's gain at 1 MHz less the transistors' gain
-at 1 MHz from the same AC sweep. The model's figure comes from its own DC
-gain and pole, so the row tests the model. The model's default parameters
-are the fit at tt.
+Icarus with the fitted parameters. For each code it compares the model's
+small-signal gain at 1 MHz and at 5 MHz, with the model's noise off, against
+the transistors' AC sweep. `model.gain_error_db` is the difference at 12 dB
+and 1 MHz, which the specification holds within 0.25 dB. The model's
+figures come from its own gain and pole, never from the transistors' 1 MHz
+figure. At 1 MHz the 12 dB pole moves the gain by only about 0.1 dB, so the
+project's own row holds the 12 dB difference at 5 MHz within 0.5 dB as
+well, where a pole twice too high reads 0.9 to 1.7 dB off.
+
+The model has limits that you should know. One pole fitted at 3 dB does not
+carry the transistors' peaking at the low codes, so at 5 MHz the model lies
+about 0.4 to 0.5 dB below the transistors at codes 0 and 1. The noise is
+white at the 1 MHz density, while the transistors' input density rises to
+about 86 nV/rtHz at 5 MHz, so the model's output noise is about 12% low
+over 1 to 5 MHz. The third-order term is fitted at 12 dB and applied to the
+input at every code, so the THD that the model gives at codes 0 to 2 is an
+extrapolation. Drive PD high after time zero in your testbench, since the
+sequencer's reset is asynchronous and takes the edge, and a PD that starts
+high with no event leaves READY unknown. The model's default parameters are
+the fit at tt.
 
 ## Sequencer flow
 
