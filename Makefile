@@ -79,10 +79,12 @@ records: $(CTRL) $(MERGED_NETLIST)
 	$(PYTHON) -m model.records --parameters build/records/model/spec/model/tt/model_parameters.txt --out build/records
 
 # Write the datasheet's tables and plots from the last whole run of the
-# sign-off, outside CI. RUN_NAME names that run in every table and plot.
+# sign-off and the last make records, outside CI. RUN_NAME and RECORDS_NAME
+# name those runs in every table and plot.
 RUN_NAME ?= signoff run signoff/dawva.toml
+RECORDS_NAME ?= make records
 datasheet:
-	$(PYTHON) scripts/datasheet.py --run build/signoff/dawva --records build/records/thd_amplitude.csv --records-corner tt --name "$(RUN_NAME)"
+	$(PYTHON) scripts/datasheet.py --run build/signoff/dawva --records build/records/thd_amplitude.csv --records-corner tt --records-name "$(RECORDS_NAME)" --name "$(RUN_NAME)"
 
 clean:
 	rm -rf build

@@ -607,7 +607,7 @@ def plot_gain(plt, run, name, corners):
     return png(plt, figure)
 
 
-def plot_thd(plt, run, name, values, corners, records_path, records_corner):
+def plot_thd(plt, run, name, values, corners, records_path, records_corner, records_name):
     """THD of the model against output swing, with the transistors' points at 0.6 Vpp."""
     points = read_records(records_path)
     thd = {value.corner: value.value for value in values if value.row == "thd" and value.sample is None}
@@ -618,7 +618,7 @@ def plot_thd(plt, run, name, values, corners, records_path, records_corner):
         if corner not in swing:
             raise MeasureError(f"the run holds thd but no thd_swing at {corner}")
     figure, axes = new_figure(plt, "THD at 1 MHz and 12 dB against output swing",
-                              f"Model: {Path(records_path).name}, parameters at {records_corner}. "
+                              f"Model: {records_name}, parameters at {records_corner}. "
                               f"Transistors (extracted dawva_amp): {name}.")
     axes.plot([swing for swing, _ in points], [thd for _, thd in points], color="C0",
               label=f"model, {records_corner}")
@@ -666,13 +666,13 @@ def plot_wakeup(plt, run, name):
     return png(plt, figure)
 
 
-def figures_text(run, name, records_corner):
+def figures_text(run, name, records_corner, records_name):
     """Figure directives whose captions name the run."""
     entries = [
         ("datasheet_gain.png", "Gain against frequency at each code, from the transistor AC "
          "sweeps of the model bench"),
         ("datasheet_thd.png", f"THD at 12 dB against output swing, the model with parameters "
-         f"from {records_corner} against the transistors' points at 0.6 Vpp"),
+         f"from {records_corner} ({records_name}) against the transistors' points at 0.6 Vpp"),
         ("datasheet_noise.png", "Input-referred noise density at 12 dB, estimated from .noise"),
         ("datasheet_wakeup.png", f"Differential output and READY during a wake-up at {TYPICAL}"),
     ]
@@ -691,6 +691,7 @@ def main(argv):
     parser.add_argument("--records", required=True, help="CSV of the model's THD (code, output_vpp, thd_db)")
     parser.add_argument("--records-corner", required=True,
                         help="corner whose model parameters made the records")
+    parser.add_argument("--records-name", required=True, help="the records' run for the THD plot")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "dawva.toml"))
     parser.add_argument("--doc", default=str(ROOT / "doc"), help="folder for the generated files")
     arguments = parser.parse_args(argv)
@@ -720,10 +721,12 @@ def main(argv):
     plt = pyplot()
     outputs["figures/datasheet_gain.png"] = plot_gain(plt, run_path, arguments.name, configuration.corners)
     outputs["figures/datasheet_thd.png"] = plot_thd(plt, run_path, arguments.name, values, configuration.corners,
-                                                    arguments.records, arguments.records_corner)
+                                                    arguments.records, arguments.records_corner,
+                                                    arguments.records_name)
     outputs["figures/datasheet_noise.png"] = plot_noise(plt, run_path, arguments.name, configuration.corners)
     outputs["figures/datasheet_wakeup.png"] = plot_wakeup(plt, run_path, arguments.name)
-    outputs["datasheet_figures.rst"] = figures_text(run_path, arguments.name, arguments.records_corner)
+    outputs["datasheet_figures.rst"] = figures_text(run_path, arguments.name, arguments.records_corner,
+                                                    arguments.records_name)
 
     # Write them
     for relative, content in outputs.items():

@@ -300,7 +300,7 @@ def test_missing_run_folder_fails(tmp_path):
 def test_run_without_values_fails_with_a_message(tmp_path, capsys):
     status = datasheet.run(datasheet.PROGRAM, datasheet.main, [
         "--run", str(tmp_path), "--name", NAME, "--records", str(CASES / "records.csv"),
-        "--records-corner", "tt", "--config", str(CONFIG), "--doc", str(tmp_path / "doc")])
+        "--records-corner", "tt", "--records-name", "make records on a test", "--config", str(CONFIG), "--doc", str(tmp_path / "doc")])
     assert status == 1
     assert "values.csv: no such file" in capsys.readouterr().err
     assert not (tmp_path / "doc").exists()
@@ -312,6 +312,6 @@ def test_row_not_in_the_configuration_fails(tmp_path, capsys):
         handle.write("bandwidth,tt gain_code=3,6.5,MHz,schematic\n")
     status = datasheet.run(datasheet.PROGRAM, datasheet.main, [
         "--run", str(run), "--name", NAME, "--records", str(CASES / "records.csv"),
-        "--records-corner", "tt", "--config", str(CONFIG), "--doc", str(tmp_path / "doc")])
+        "--records-corner", "tt", "--records-name", "make records on a test", "--config", str(CONFIG), "--doc", str(tmp_path / "doc")])
     assert status == 1
     assert "rows bandwidth are not in" in capsys.readouterr().err

@@ -160,13 +160,16 @@ GDS and checks that its labels are the netlist's ports.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run`, which runs
-`make test`, on commit b23a769. In every row `dawva_amp` is the extracted
-layout (capacitance only, with its parallel fingers merged), while the bias
-block, the load string and the sequencer's kit cells are schematic. The Run
-column names the testbench, and the Corner column names the worst corner
-of the three (tt, ss_cold and ff_hot) unless the specification sets one.
-The rows from output_common_mode on are the project's own.
+Every figure below comes from one run of `signoff run signoff/dawva.toml
+--release` on commit 4ad3033, which ended SIGNOFF PASS. In every row
+`dawva_amp` is the extracted layout (capacitance only, with its parallel
+fingers merged), while the bias block, the load string and the sequencer's
+kit cells are schematic. signoff's own table calls these rows schematic,
+because the configuration is of kind models. The model rows compare the
+real-number model with that extracted core. The Run column names the
+testbench, and the Corner column names the worst corner of the three (tt,
+ss_cold and ff_hot) unless the specification sets one. The rows from
+output_common_mode on are the project's own.
 
 | Row | Limit | Result | Corner | Run |
 |---|---|---|---|---|
@@ -184,19 +187,26 @@ The rows from output_common_mode on are the project's own.
 | powerdown_current | at most 1 uA | 0.62 uA | ff_hot | powerdown |
 | active_power | at most 1.4 mW | 1.18 mW | tt | thd |
 | noise_stretch | at most 20 nV/rtHz | 76.8 nV/rtHz, missed | ss_cold | noise |
-| model_agreement | within 0.25 dB | not built | | |
+| model_agreement | within 0.25 dB | -0.031 dB | ff_hot | model |
+| logic_checks, logic_failures, logic_reset | at least 3 checks, no failure, no unknown output | 100 checks, 0, 0 | | logic |
+| flow_violations, flow_setup, flow_hold | no violation, no negative slack | 0, 8.63 ns, 0.103 ns | slow and fast Liberty | flow |
 | output_common_mode | within 20 mV of VOCM | -5.5 mV | ff_hot, code 3 | ac |
 | output_common_mode_mismatch | within 30 mV of VOCM | +27.0 mV | ss_cold, sample 8 | ac, 30 samples |
 | thd_mismatch | at most -46 dB | -60.6 dB | ss_cold, sample 8 | thd, 30 samples |
 | thd_swing, thd_swing_mismatch | 0.6 Vpp within 1% | 0.598 to 0.599 Vpp | every corner and sample | thd |
+| model_agreement_band_edge | within 0.5 dB | -0.178 dB | ff_hot | model |
 
-`signoff/dawva_amp.toml` passed in the same run. DRC found no error, LVS
-matched, the rule bench counted no LU.b and no wide-metal spacing violation,
-and the bandwidth at 12 dB on the extracted cell is the 5.56 MHz above.
+The faults check caught all four planted faults of this configuration: the
+4 dB switch on the 8 dB taps and the copied 12 dB segment (both by
+gain_error), the model's doubled poles (by model_agreement_band_edge) and
+READY driven from the reset bit (by logic_failures). The fifth planted
+fault, a missing via at replica A's gate, belongs to
+`signoff/dawva_amp.toml`, which checks the drawn core with DRC, LVS, the
+rule bench and the bandwidth on the extracted cell.
 
-The run took 15.2 minutes on 8 cores, 862 s of it in the specification
-step, and 96 CPU minutes. The longest testbench run was the system bench at
-ss_cold, with 709 s.
+The run took 19.0 minutes on 8 cores and 123 CPU minutes, 1094 s of it in
+the specification step. The longest testbench run was the system bench at
+ss_cold, with about 930 s. The run time of the whole CI follows below.
 
 Over the 30 mismatch samples at ss_cold the 12 dB gain error spreads from
 -0.19 to +0.16 dB. Every code lies within 0.09 dB of its nominal gain at
@@ -206,17 +216,21 @@ saturation voltage, 0.28 at ss_cold, 0.31 at tt and 0.37 at ff_hot.
 The output common mode lies within 6 mV of VOCM at every code and corner,
 and the thd bench sizes its tone so that the output is 0.6 Vpp in every
 run. In the wakeup bench the largest differential output during reset is
-3.1 mV, at ss_cold. The startup bench also prints the time from EN until the
-bias current and VDSREF settle. In the powerdown bench at ff_hot no node rises more than
-3 mV above VDD, and the highest one is an internal node of the clock gate.
-The noise figure is a stretch goal and gates nothing. The sequencer's
-Icarus benches and its OpenROAD flow pass with no failed check, no flow
-violation and positive setup and hold slack. Both planted faults, a missing
-via at replica A's gate and a 4 dB switch on the 8 dB taps, were caught.
-With wiring resistance extracted, which the specification does not ask for
-and CI does not run, the gain error and the output common mode fall outside
-their rows (see the design notes). `signoff/pending` lists every open item
-with its reason.
+3.1 mV, at ss_cold. The startup bench also prints the time from EN until
+the bias current and VDSREF settle. In the powerdown bench at ff_hot no
+node rises more than 3 mV above VDD, and the highest one is an internal
+node of the clock gate. The noise figure is a stretch goal and gates
+nothing.
+The model lies 0.011 to 0.031 dB below the transistors at 12 dB and 1 MHz,
+and 0.025 to 0.178 dB below at 5 MHz. With wiring resistance extracted,
+which the specification does not ask for and CI does not run, the gain
+error and the output common mode fall outside their rows (see the design
+notes). `signoff/pending` lists every open item with its reason.
+
+The datasheet, `doc/datasheet.rst`, gives the electrical characteristics,
+the mismatch results and the main curves from the same run.
+`scripts/datasheet.py` writes its tables and plots with `make datasheet`,
+and the THD curve of the model comes from `make records` on commit d00591e.
 
 ## Setting up
 
