@@ -62,7 +62,8 @@ shows the fix, or says that none does yet.
    * - Gain codes synchronised bit by bit can show a wrong code for one cycle.
      - Minor
      - A new code is taken only after two agreeing samples of both bits.
-     - The sequencer's Icarus bench
+     - The sequencer's Icarus bench, and the model's self-checking bench,
+       which changes the code across a clock edge and watches the output
    * - A current source held off by its gate still leaks at ff_hot, and decap
        fill adds leakage.
      - Minor

@@ -237,7 +237,8 @@ and the THD curve of the model comes from `make records` on commit d00591e.
 You need ngspice 45, Yosys, Icarus Verilog, OpenROAD with
 OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout, Magic and Netgen, the IHP
 SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy, pytest and the klayout
-module, and `signoff`, the project's sign-off command. `signoff` is a required tool. Only a run whose last line is
+module, and `signoff`, the project's sign-off command. `make datasheet`
+also needs matplotlib, which CI does not install. `signoff` is a required tool. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the pending list.
 
