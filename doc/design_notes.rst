@@ -767,7 +767,7 @@ coefficient 0.43 to 0.68 per V². At the seven crossings of the studies
 configuration, run on the same commit with ``--samples 0``, the model lies
 0.016 to 0.035 dB below the transistors at 1 MHz and 0.027 to 0.178 dB
 below at 5 MHz. The largest band-edge gap is at ff, 70 C and 1.08 V, where
-the transistors' 12 dB response falls more slowly above its pole than one
+the transistors' 12 dB response stays flatter below its 3 dB point than one
 pole does.
 
 Model compared at 0.6 Vpp against a small-signal gain
