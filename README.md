@@ -204,9 +204,13 @@ fault, a missing via at replica A's gate, belongs to
 `signoff/dawva_amp.toml`, which checks the drawn core with DRC, LVS, the
 rule bench and the bandwidth on the extracted cell.
 
-The run took 19.0 minutes on 8 cores and 123 CPU minutes, 1094 s of it in
-the specification step. The longest testbench run was the system bench at
-ss_cold, with about 930 s. The run time of the whole CI follows below.
+That run took 19.0 minutes on 8 cores and 123 CPU minutes. The whole of
+`.ci/run`, on a clean clone of commit 3d98ef7 with an empty HOME, passed
+both configurations in 17.6 minutes on 8 cores and 109 CPU minutes (user
+plus system time from /usr/bin/time), 961 s of it in the specification step
+of `signoff/dawva.toml`. Its longest testbench run was the system bench at
+ss_cold, with about 780 s. Every figure of that run's table equals the one
+above to the digits shown.
 
 Over the 30 mismatch samples at ss_cold the 12 dB gain error spreads from
 -0.19 to +0.16 dB. Every code lies within 0.09 dB of its nominal gain at
