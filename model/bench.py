@@ -1,4 +1,4 @@
-"""Fit the real-number model to the transistors at one corner and compare its 12 dB gain at 1 MHz."""
+"""Fit the real-number model to the transistors at one corner and compare their small-signal gains."""
 
 import os
 import re
