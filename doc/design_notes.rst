@@ -633,7 +633,10 @@ same run on commit c0deec7 reads -0.78 to -0.86 dB and an output common
 mode 33 mV below VOCM at tt, still outside the rows. Moving the tracking
 diode XDL and its cascode into the load rows took the common-mode error to
 -45 mV in the same run, so they went back to the replica's PMOS row. The
-pending list holds the item with the levers that remain.
+pending list holds the item with the levers that remain. The study was not
+rerun after commit c0deec7. KLayout's strmxor finds no difference between
+that commit's GDS and the one built from commit 7029b3a, so its figures
+stand for the core that the real-number model was fitted to.
 
 In the analog configuration, listing the bias block and the load string as
 cells with no layout left the bandwidth row unmeasured, so the ac bench

@@ -229,7 +229,10 @@ The model lies 0.011 to 0.031 dB below the transistors at 12 dB and 1 MHz,
 and 0.025 to 0.178 dB below at 5 MHz. With wiring resistance extracted,
 which the specification does not ask for and CI does not run, the gain
 error and the output common mode fall outside their rows (see the design
-notes). `signoff/pending` lists every open item with its reason.
+notes). That study ran on the GDS of commit c0deec7 and was not rerun for
+this run, since KLayout's strmxor finds no difference between that GDS and
+the one built from commit 7029b3a. `signoff/pending` lists every open item
+with its reason.
 
 The datasheet, `doc/datasheet.rst`, gives the electrical characteristics,
 the mismatch results and the main curves from the same run.
