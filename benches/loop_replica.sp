@@ -1,8 +1,8 @@
 DAWVA loop_replica bench
 
 * Tian's method at VDSREF, between the replica's level shift (VDSREF) and
-* the replica auxiliary amplifiers (VDSREF_LOOP). The main auxiliary
-* amplifiers stay on the driving side as its load.
+* the four auxiliary amplifiers (VDSREF_LOOP), which are the loop's only
+* load on that net.
 
 .param gain_code=3
 .include circuits/dawva_core.sp

@@ -2,7 +2,9 @@
 
 * The transconductor, its four auxiliary amplifiers, the replica loop and the
 * common-mode feedback, drawn as one cell by layout/dawva_amp.py. Each loop
-* crosses one port pair, X and X_LOOP, which the level above ties. Bias and
+* crosses one port pair, X and X_LOOP, which the level above ties. The
+* replica loop opens at its follower's output, before VDSREF reaches the four
+* auxiliary amplifiers, so that both of its trunks start together. Bias and
 * the load string stay outside, and so do any wire estimates, because the
 * extracted cell carries its own wiring.
 
@@ -21,8 +23,8 @@
 XGM INP INN OUTP OUTN CGP_LOOP CGN_LOOP DP DN VBL VBT_LOOP VBNC VBPC VDDA VSS dawva_gm
 
 * Main auxiliary amplifiers
-XAP VDSREF DP CGP IBA1 VDDA VSS dawva_aux
-XAN VDSREF DN CGN IBA2 VDDA VSS dawva_aux
+XAP VDSREF_LOOP DP CGP IBA1 VDDA VSS dawva_aux
+XAN VDSREF_LOOP DN CGN IBA2 VDDA VSS dawva_aux
 
 * Replica loop and its auxiliary amplifiers
 XREP INP INN VDSREF VBL DA DB CGA_LOOP CGB_LOOP IREF VBNC VBP VBPC GA GB X VDDA VSS dawva_replica

@@ -35,10 +35,10 @@ XCM OUT IBIAS FM VSS sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd
 XMD D D VDD VDD sg13_lv_pmos w=48u l=12u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
 XMO OUT D VDD VDD sg13_lv_pmos w=48u l=12u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
 
-* Compensation, 0.38 pF with 26 kohm in series
+* Compensation, 0.38 pF with 46 kohm in series
 * The cap holds the replica loops near 10 MHz, below half the drain pole. The
-* resistor's zero near 16 MHz returns the phase of the folding node and the
+* resistor's zero near 9 MHz returns the phase of the folding node and the
 * drain pole, since loop b also carries the replica loop's own path.
-XRZ OUT CZ VSS rppd w=1u l=100u
+XRZ OUT CZ VSS rppd w=0.5u l=90u
 XCC CZ VSS cap_cmim w=16u l=16u
 .ends dawva_aux_replica

@@ -16,7 +16,8 @@ LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
     "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0),
-    "topmetal1": (126, 0), "metal5_pin": (67, 2), "topmetal1_pin": (126, 2), "boundary": (189, 0),
+    "topmetal1": (126, 0), "topvia2": (133, 0), "topmetal2": (134, 0), "metal5_pin": (67, 2),
+    "topmetal1_pin": (126, 2), "boundary": (189, 0),
 }
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 VIAS = ["via1", "via2", "via3", "via4"]
@@ -36,7 +37,15 @@ SUPPLY_WIRE = 1.60
 STRAP = 3.0
 STRAP_START = 20.0
 STRAP_STEP = 40.0
+VDDA_OFFSET = 10.0
 RAIL = 5.0
+
+# A TopMetal2 band over each strap, tied to it every TIE_STEP, carries the
+# supply along the cell. Metal5 straps alone dropped 6 mV of VDDA at the loads
+# in a resistance extraction, and the PMOS copies of I_REF read 6.6% low. The
+# band stays under 5 um wide, below the wide-line spacing rule TM2.bR.
+BAND = 4.8
+TIE_STEP = 30.0
 
 # Nets that carry a main branch current get supply-wide tracks and trunks.
 # On 0.3 um wires the triode drains DP and DN spread over 33 mV at tt in a
@@ -116,6 +125,10 @@ def flatten(cells, name, nets, prefix, found):
 CELLS = read_subcircuits(SCHEMATIC)
 PORTS = CELLS[TOP]["ports"]
 DEVICES = flatten(CELLS, TOP, {port: port for port in PORTS}, "", {})
+TERMINALS = {}
+for device in DEVICES.values():
+    for net in device["nets"][:2] if device["model"] == "rppd" else device["nets"]:
+        TERMINALS[net] = TERMINALS.get(net, 0) + 1
 
 
 # Floorplan
@@ -138,17 +151,36 @@ def units(pair, count, pattern):
     return placed
 
 
+# Nets sensed apart from the current that they carry: the triode drains at
+# one unit's drain bar each, and the replica gates at the ends of Rref
+SENSED = ("DP", "DN", "DA", "DB", "GA", "GB")
+STUB = 0.9
+SENSE_UNITS = {}
+
+
+def sense_net(net):
+    return f"{net}_SENSE"
+
+
 def array_rows():
-    """Input and replica units in one common-centroid array with a ring of dummies."""
+    """Input and replica units in one common-centroid array with a ring of dummies.
+
+    Each side's drain is sensed at the unit nearest the array's centre, and
+    each replica device at its own unit.
+    """
     plan = ["PNPN..NPNP", "NPNPABPNPN", "NPNP..PNPN", "PNPN..NPNP"]
-    rows, count = [], {"P": 0, "N": 0}
+    rows, count, nearest = [], {"P": 0, "N": 0}, {}
     rows.append(["D"] * 12)
-    for line in plan:
+    for line_index, line in enumerate(plan):
         row = ["D"]
-        for letter in line:
+        for column, letter in enumerate(line):
             if letter in "PN":
                 count[letter] += 1
-                row.append(f"XGM_XT{letter}{count[letter]}")
+                name = f"XGM_XT{letter}{count[letter]}"
+                distance = (line_index - 1.5) ** 2 + (column - 4.5) ** 2
+                if letter not in nearest or distance < nearest[letter][0]:
+                    nearest[letter] = (distance, name)
+                row.append(name)
             elif letter == "A":
                 row.append("XREP_XTA")
             elif letter == "B":
@@ -157,6 +189,7 @@ def array_rows():
                 row.append("D")
         rows.append(row + ["D"])
     rows.append(["D"] * 12)
+    SENSE_UNITS.update({nearest["P"][1]: "DP", nearest["N"][1]: "DN", "XREP_XTA": "DA", "XREP_XTB": "DB"})
     return rows
 
 
@@ -194,17 +227,19 @@ def floorplan():
     rows += replica_aux_rows("XAB")[::-1] + [["XAB_XRZ"], ("capacitors", ["XAB_XCC", "XAN_XCC"])]
     rows += main_aux_rows("XAN")[::-1]
     rows.append(("capacitors", ["XGM_XCOP", "XGM_XCON"]))
+    cascodes = units(("XGM_XKP", "XGM_XKN"), 32, "ABBA" * 16)
+    loads = units(("XGM_XLP", "XGM_XLN"), 32, "ABBA" * 16)
     rows += [
-        units(("XGM_XKP", "XGM_XKN"), 8, "ABBAABBAABBAABBA"),
-        units(("XGM_XLP", "XGM_XLN"), 8, "ABBAABBAABBAABBA"),
+        cascodes[:32] + ["XREP_XDLC"] + cascodes[32:],
+        loads[:32] + ["XREP_XDL"] + loads[32:],
         ["XGM_XMCP", "XGM_XMP", "XCM_XN3C", "XCM_XN3", "XCM_XD1", "XCM_XT1", "XCM_XNB", "XCM_XT2", "XCM_XD2",
          "XGM_XMN", "XGM_XMCN", "XREP_XNTC", "XREP_XNT", "XREP_XNLC", "XREP_XNL"],
         ["XCM_XP3", "XCM_XP1", "XCM_XP2"] + units(("XREP_XPA", "XREP_XPX"), 2, "ABBA")
-        + units(("XREP_XQA", "XREP_XQX"), 2, "ABBA") + ["XREP_XPT", "XREP_XQT", "XREP_XDL", "XREP_XDLC"],
+        + units(("XREP_XQA", "XREP_XQX"), 2, "ABBA") + ["XREP_XPT", "XREP_XQT"],
         ["XREP_XIT", "XREP_XITC", "XREP_XIX", "XREP_XIXC", "XREP_XIR1", "XREP_XIR2", "XREP_XIR3",
          "XREP_XIR4", "XREP_XIR5", "XREP_XIR6", "XREP_XIRC"],
         ["XREP_XRSP", "XREP_XRSN"],
-        [f"XREP_XRA{index}" for index in range(1, 9)] + [f"XREP_XRB{index}" for index in range(1, 9)]
+        [f"XREP_XRA{index}" for index in range(8, 0, -1)] + [f"XREP_XRB{index}" for index in range(8, 0, -1)]
         + ["XREP_XRF"],
     ]
     return rows, array
@@ -254,6 +289,22 @@ def via_stack(x, y, bottom, top):
         rectangle(METALS[index - 1], x - 0.25, y - WIRE / 2, x + 0.25, y + WIRE / 2)
 
 
+def source_pad(x):
+    """A two by two array of Via1 and Via2 under a source riser at x, reaching left into the gap.
+
+    A unit's source lead is in series with its gate and its drain, so on the
+    branch nets and the supplies it gets four vias a level. One via a level
+    gave each triode unit about 35 ohm of source lead.
+    """
+    low, high = x - 0.41 - 0.25, x + 0.25
+    for layer in ("metal1", "metal2", "metal3"):
+        rectangle(layer, low, -0.98, high, -0.20)
+    for via_x in (x - 0.41, x):
+        for via_y in (-0.36, -0.80):
+            square("via1", via_x, via_y, VIA)
+            square("via2", via_x, via_y, VIA)
+
+
 def pcell(name, **parameters):
     return LAYOUT.create_cell(name, "SG13_dev", {key: val for key, val in parameters.items()})
 
@@ -276,9 +327,15 @@ class Placed:
         self.left, self.right, self.top, self.terminals = left, right, top, terminals
 
 
-def draw_mos(device, x0):
-    """A MOS unit with its gate strap on top, its source bar below and its drain bar on Metal2."""
+def draw_mos(device, x0, sense=None):
+    """A MOS unit with its gate strap on top, its source bar below and its drain bar on Metal2.
+
+    A sensed unit gets a second riser slot on its drain bar, left of the
+    drain's own, for the sense wire. A gate on a sensed net takes the sense wire.
+    """
     drain, gate, source, _ = device["nets"]
+    if gate in SENSED:
+        gate = sense_net(gate)
     parameters = device["parameters"]
     width, length, fingers = value(parameters["w"]), value(parameters["l"]), int(parameters.get("ng", "1"))
     finger = width / fingers
@@ -314,7 +371,10 @@ def draw_mos(device, x0):
     for box in sources:
         rectangle("metal1", left + box.left, -0.46, left + box.right, 0)
     rectangle("metal1", min(left + sources[0].left, source_x - 0.25), -0.46, left + sources[-1].right, -0.20)
-    via_stack(source_x, -0.33, 1, 3)
+    if source in WIDE:
+        source_pad(source_x)
+    else:
+        via_stack(source_x, -0.33, 1, 3)
 
     # Join the drains on Metal2
     middle = grid(finger / 2)
@@ -322,32 +382,58 @@ def draw_mos(device, x0):
         rectangle("metal1", x - 0.15, middle - 0.15, x + 0.15, middle + 0.15)
         square("via1", x, middle, VIA)
     low, high = min(drains + [drain_x]), max(drains + [drain_x])
+    terminals = [(source, source_x, -0.33), (drain, drain_x, middle), (gate, gate_x, finger + 0.33)]
+    if sense:
+        sense_x = grid(drain_x - 0.6)
+        if sense_x < source_x + 0.6:
+            raise SystemExit(f"layout: no room for the sense slot of {sense}")
+        low = min(low, sense_x)
+        square("via2", sense_x, middle, VIA)
+        terminals.append((sense_net(sense), sense_x, middle))
     rectangle("metal2", min(low, high - 0.2) - 0.15, middle - 0.15, high + 0.15, middle + 0.15)
     square("via2", drain_x, middle, VIA)
-
-    terminals = [(source, source_x, -0.33), (drain, drain_x, middle), (gate, gate_x, finger + 0.33)]
     return Placed(x0, end, finger, terminals)
 
 
-def draw_resistor(device, x0):
-    """An rppd laid along x, with a riser slot at each head."""
+def draw_resistor(device, x0, joined=()):
+    """An rppd laid along x, with a riser slot at each head whose net is not joined head to head.
+
+    A head on a sensed net keeps its own slot for the sense wire, and its
+    current leaves by a Metal1 stub to a second slot outside the resistor.
+    """
     first, second, _ = device["nets"]
     parameters = device["parameters"]
     width, length = value(parameters["w"]), value(parameters["l"])
     cell = pcell("rppd", w=um(width), l=um(length), b="0")
     bounds = cell.dbbox()
-    shift = x0 - (-bounds.top)
+    lead, trail = (STUB if second in SENSED else 0.0), (STUB if first in SENSED else 0.0)
+    shift = x0 + lead - (-bounds.top)
     place(cell, shift, -bounds.left, db.DTrans.R90)
     heads = sorted(shapes_of(cell, "metal1"), key=lambda box: box.bottom)
-    terminals = []
-    for net, head in zip((first, second), heads):
+    terminals, extents = [], {}
+    for net, head, outward in zip((first, second), heads, (1, -1)):
         x, y = grid(shift - head.center().y), grid(head.center().x - bounds.left)
+        low, high = head.left - bounds.left, head.right - bounds.left
+        extents[net] = (shift - head.top, low, shift - head.bottom, high)
+        if net in joined:
+            continue
         via_stack(x, y, 1, 3)
-        terminals.append((net, x, y))
-    return Placed(x0, x0 + bounds.height(), bounds.width(), terminals)
+        if net not in SENSED:
+            terminals.append((net, x, y))
+            continue
+
+        # Bring the current out beside a sensed head
+        terminals.append((sense_net(net), x, y))
+        current_x = grid(x + outward * STUB)
+        rectangle("metal1", min(x, current_x) - 0.25, low, max(x, current_x) + 0.25, high)
+        via_stack(current_x, y, 1, 3)
+        terminals.append((net, current_x, y))
+    placed = Placed(x0, x0 + lead + bounds.height() + trail, bounds.width(), terminals)
+    placed.heads = extents
+    return placed
 
 
-def draw_device(name, x0):
+def draw_device(name, x0, joined=()):
     """One device of the floorplan: a whole device, one of its units, or a dummy."""
     if name == "D":
         device = {"model": "sg13_lv_nmos", "nets": ["VSS"] * 4,
@@ -362,8 +448,8 @@ def draw_device(name, x0):
     else:
         device = DEVICES[name]
     if device["model"] == "rppd":
-        return draw_resistor(device, x0)
-    return draw_mos(device, x0)
+        return draw_resistor(device, x0, joined)
+    return draw_mos(device, x0, SENSE_UNITS.get(name))
 
 
 def row_kind(names):
@@ -375,18 +461,47 @@ def row_kind(names):
     raise SystemExit(f"layout: a row mixes {sorted(models)}")
 
 
+def head_to_head(names):
+    """Nets that two neighbouring resistors of a row share at their facing heads.
+
+    A resistor is laid with its first net on the right, so the second net of
+    the right neighbour meets the first net of the left one. Joining those
+    heads on Metal1 leaves no via stack in series with the string.
+    """
+    joined = set()
+    for left, right in zip(names, names[1:]):
+        if "D" in (left, right) or ":" in left + right:
+            continue
+        first, second = DEVICES[left], DEVICES[right]
+        if first["model"] != "rppd" or second["model"] != "rppd":
+            continue
+        net = first["nets"][0]
+        if net == second["nets"][1]:
+            joined.add(net)
+    return joined
+
+
 def draw_row(names):
     """Devices and ties of one row; returns its risers, where its channel starts and its right edge."""
     kind = row_kind(names)
+    joined = head_to_head(names)
     placed, x = [], 1.6
     for name in names:
-        item = draw_device(name, x)
+        item = draw_device(name, x, {net for net in joined if TERMINALS[net] == 2})
         if any(not 0 < slot_x for _, slot_x, _ in item.terminals):
             raise SystemExit(f"layout: {name} has a slot outside the row")
         placed.append(item)
         x = item.right + GAP
     right = x - GAP + 0.5
     height = max(item.top for item in placed)
+
+    # Join the facing heads of resistors in a string
+    for left, right_item in zip(placed, placed[1:]):
+        for net in joined & set(getattr(left, "heads", {})) & set(getattr(right_item, "heads", {})):
+            x1, y1, _, y2 = left.heads[net]
+            _, _, x2, _ = right_item.heads[net]
+            low, high = sorted((x1, x2))
+            rectangle("metal1", low, y1, high, y2)
 
     # Tie the substrate or the well on both sides
     tie, net = ("ptap1", "VSS") if kind == "nmos" else ("ntap1", "VDDA")
@@ -456,20 +571,23 @@ def channel_tracks(nets, start):
     return track, y
 
 
+VIA_SIZES = {"topvia1": 0.42, "topvia2": 0.9}
+
+
 def via_array(layer, x, y, width, height, pitch=0.5):
     """Vias of one layer filling a width by height overlap, for the supply straps."""
     columns, lines = max(1, int((width - 0.3) / pitch) + 1), max(1, int((height - 0.3) / pitch) + 1)
     for column in range(columns):
         for line in range(lines):
             square(layer, x - (columns - 1) * pitch / 2 + column * pitch,
-                   y - (lines - 1) * pitch / 2 + line * pitch, VIA if layer != "topvia1" else 0.42)
+                   y - (lines - 1) * pitch / 2 + line * pitch, VIA_SIZES.get(layer, VIA))
 
 
 def draw_capacitor_row(names):
     """Compensation capacitors between the supply straps, each plate brought up to a riser slot."""
     risers, blocked, top = [], [], 0.0
     for index, name in enumerate(names):
-        x = STRAP_START + index * STRAP_STEP + 9.0
+        x = STRAP_START + index * STRAP_STEP + VDDA_OFFSET + 6.0
         found, size_x, size_y = draw_capacitor(name, x, 0, 1)
         risers += found
         blocked.append((x - 2.0, x + size_x + 2.0))
@@ -520,7 +638,7 @@ def build():
     x = STRAP_START
     while x < width:
         straps["VSS"].append(x)
-        straps["VDDA"].append(x + STRAP + 1.5)
+        straps["VDDA"].append(x + VDDA_OFFSET)
         x += STRAP_STEP
     blocked = {round(x / TRUNK_PITCH) + step for xs in straps.values() for x in xs
                for step in range(-3, 4)}
@@ -536,23 +654,25 @@ def build():
             where.setdefault(net, []).append(x)
     taken, trunk_x = set(blocked), {}
 
-    def nearest_free(x, wide=False):
+    def nearest_free(x, wide=False, pair=False):
         slot, reach = max(2, round(x / TRUNK_PITCH)), (1 if wide else 0)
         for step in range(10000):
             choice = slot + (step + 1) // 2 * (1 if step % 2 else -1)
-            needed = set(range(choice - reach, choice + reach + 1))
+            needed = set(range(choice - reach, choice + reach + 1 + (1 if pair else 0)))
             if choice >= 2 and not needed & taken:
                 taken.update(needed)
                 return choice * TRUNK_PITCH
         raise SystemExit("layout: no free trunk slot")
 
-    # Put the driven side of each loop two slots from its driving side, so the tie above is short
+    # Place each loop's two trunks first, side by side, so the tie above is short
     loops = [port for port in PORTS if port.endswith("_LOOP")]
-    for net in sorted(trunked, key=lambda net: (max(where[net]) - min(where[net]), net)):
-        if net not in loops:
-            trunk_x[net] = nearest_free(sorted(where[net])[len(where[net]) // 2], net in WIDE)
     for net in loops:
-        trunk_x[net] = nearest_free(trunk_x[net[:-len("_LOOP")]] + 2 * TRUNK_PITCH)
+        driving = net[:-len("_LOOP")]
+        trunk_x[driving] = nearest_free(sorted(where[driving])[len(where[driving]) // 2], pair=True)
+        trunk_x[net] = trunk_x[driving] + TRUNK_PITCH
+    for net in sorted(trunked, key=lambda net: (max(where[net]) - min(where[net]), net)):
+        if net not in trunk_x:
+            trunk_x[net] = nearest_free(sorted(where[net])[len(where[net]) // 2], net in WIDE)
 
     # Run risers to their tracks, and tracks to their trunks or straps
     spans = {}
@@ -560,6 +680,13 @@ def build():
         for net, x, y in risers:
             rectangle("metal3", x - WIRE / 2, min(y, track[net]) - WIRE / 2, x + WIRE / 2, max(y, track[net]) + WIRE / 2)
             square("via3", x, track[net], VIA)
+
+            # Land a wide net's riser on its track with three vias
+            if net in WIDE:
+                reach = SUPPLY_WIRE / 2 - 0.25
+                rectangle("metal3", x - WIRE / 2, track[net] - reach - 0.15, x + WIRE / 2, track[net] + reach + 0.15)
+                for offset in (-reach, reach):
+                    square("via3", x, track[net] + offset, VIA)
         for net, wire in zip(track, track_widths(list(track))):
             xs = [x for name, x, _ in risers if name == net]
             low, high = min(xs), max(xs)
@@ -611,6 +738,18 @@ def build():
             via_array("topvia1", x, rails[net], STRAP - 0.6, RAIL - 1.0, pitch=0.9)
         left, right = min(xs) - STRAP, max(xs) + STRAP
         rectangle("topmetal1", left, rails[net] - RAIL / 2, right, rails[net] + RAIL / 2)
+
+        # Lay the TopMetal2 bands, tied to their rail and to their strap along it
+        top = max(spans[net]) + SUPPLY_WIRE / 2
+        for x in xs:
+            rectangle("topmetal2", x - BAND / 2, rails[net] - RAIL / 2, x + BAND / 2, top)
+            via_array("topvia2", x, rails[net], BAND - 1.0, RAIL - 1.0, pitch=1.96)
+            y = TIE_STEP / 2
+            while y + 3.0 < top:
+                rectangle("topmetal1", x - STRAP / 2, y - 2.5, x + STRAP / 2, y + 2.5)
+                via_array("topvia1", x, y - 1.2, 1.8, 1.5, pitch=0.9)
+                square("topvia2", x, y + 1.2, 0.9)
+                y += TIE_STEP
         rectangle("topmetal1_pin", left, rails[net] - RAIL / 2, right, rails[net] + RAIL / 2)
         CELL.shapes(LAYER_INDEX["topmetal1_pin"]).insert(db.DText(net, db.DTrans(db.DVector(left + 2.0, rails[net]))))
 

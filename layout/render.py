@@ -6,7 +6,7 @@ import sys
 import pya
 
 MAIN_LAYERS = ["Activ", "GatPoly", "NWell", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5",
-               "TopMetal1"]
+               "TopMetal1", "TopMetal2"]
 WIDTH = 900
 USAGE = "klayout -zz -r layout/render.py -rd gds=GDS -rd png=PNG -rd cell=CELL [-rd width=900]"
 
