@@ -13,8 +13,10 @@ J ?= 4
 STUDIES := studies/dawva_studies.toml
 CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_low,ss_cold_passive_bcs,ff_hot_passive_wcs,tt_passive_wcs,tt_passive_bcs
 CROSSING_BENCHES := ac loop_aux loop_replica loop_cmfb thd powerdown
+RESISTANCE_STUDY := studies/dawva_resistance.toml
+RESISTANCE_RUN := build/signoff/dawva_resistance
 
-.PHONY: all ctrl layout extract logic test pytest signoff mismatch-breakdown wakeup-mismatch crossings records datasheet clean
+.PHONY: all ctrl layout extract logic test pytest signoff mismatch-breakdown wakeup-mismatch crossings resistance-extraction records datasheet clean
 
 # Run the whole macro at typical
 all: $(CTRL)
@@ -72,6 +74,14 @@ wakeup-mismatch: $(CTRL)
 # Run each block's shortest bench at the crossings of the ranges, outside CI
 crossings: $(CTRL)
 	signoff sim $(STUDIES) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(J) --out build/crossings
+
+# Run the ac, thd and wiring benches on the core's resistance extraction at
+# the three corners, outside CI
+# signoff sim exits 1 when a row is missed, so the summary judges the rows
+# and fails on any figure that the run did not leave.
+resistance-extraction: $(CTRL) $(GDS)
+	signoff sim $(RESISTANCE_STUDY) ac thd wiring --corner tt,ss_cold,ff_hot --samples 0 -j $(J) --out $(RESISTANCE_RUN) || test $$? -eq 1
+	$(PYTHON) scripts/resistance_summary.py --config $(RESISTANCE_STUDY) --run $(RESISTANCE_RUN)
 
 # Run the model's long records at tt, outside CI
 records: $(CTRL) $(MERGED_NETLIST)

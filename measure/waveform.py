@@ -2,9 +2,18 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
+
+
+# Lines of an ngspice log that void its results
+SPICE_ERROR = re.compile(
+    r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error"
+    r"|Timestep too small|no such command|Unable to open|Could not find include",
+    re.M,
+)
 
 
 class MeasureError(Exception):

@@ -1,13 +1,12 @@
 """Fit the real-number model to the transistors at one corner and compare their small-signal gains."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 from measure.settle import settling
-from measure.waveform import MeasureError, print_figure, read_record, report, run
+from measure.waveform import SPICE_ERROR, MeasureError, print_figure, read_record, report, run
 from model import fit, icarus
 from model.icarus import required
 
@@ -22,13 +21,6 @@ SETTLE_HOLD = 1e-6
 MODEL_CYCLES = 4
 BAND_EDGE_HZ = 5e6
 SMALL_SIGNAL_PEAK = 0.03
-
-# Lines of an ngspice log that void its results
-SPICE_ERROR = re.compile(
-    r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error"
-    r"|Timestep too small|no such command|Unable to open|Could not find include",
-    re.M,
-)
 
 
 def simulate(folder, name, parameters):
