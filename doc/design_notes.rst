@@ -352,6 +352,28 @@ Replica loop B printed 415 degrees
    printed 415 instead of 55 degrees. The loop benches now wrap the margin
    into -180 to 180 degrees before they print it.
 
+Replica loop B at 56 degrees with its ports' wire drawn
+   With each loop's two ports drawn 1.4 to 2.8 um apart on commit 363d352,
+   loop B read 55.9 degrees at ff, 0 C, 1.08 V and code 2, against the 60
+   aimed at, and 60.5 at ff_hot. Its phase still rose from the replica
+   loop's path at its 7.1 MHz crossover and peaked only near 15 MHz. A
+   smaller capacitor moves the crossover up into that rise but takes loop A
+   into its own lag above 20 MHz. In diagnostic decks on the same
+   extraction, a 10 by 10 um capacitor gave loop B 59.0 degrees and loop A
+   55.5. The zero resistor is now 46 kohm (rppd 0.5 by 90 um) in place of
+   26 kohm, which moves the zero from 16 to 9 MHz and helps both loops.
+
+   On commit 3500765 loop B reads 71.2 degrees at that crossing and code 2,
+   and its worst mismatch sample over the four codes reads 70.3. The
+   crossing's least margin is then main loop P's at code 0, 66.4 degrees
+   with mismatch off and 66.0 in sample 9, which the project's row
+   pm_aux_crossing holds. 10 fF more from CGB to VSS, in a copy of the bench
+   that is not committed, takes loop B at codes 0 and 2 to 69.4 degrees and
+   to 68.6 in its worst sample. At tt, ss_cold and ff_hot loop B reads 74.6
+   to 86.7 degrees and loop A 80.9 to 85.0. The main loops, at least 62.8
+   degrees at ff_hot and code 3, and the replica loop, 80.2 to 88.8 degrees,
+   move by less than 0.3 degrees.
+
 Transconductor and load
 -----------------------
 
@@ -600,7 +622,11 @@ Placing each loop's two trunks first and side by side brought the labels to
 1.4 to 2.8 um apart, and 35 um for VDSREF. On that layout the clean-clone
 run of commit d5900a0 lost the system bench at tt, with "timestep too small"
 at 5.013 us and trouble on IREF, just after a gain code change. The change
-was taken back, and the labels stand as above.
+was taken back at the time. The replica loop now opens at its follower's
+output, before VDSREF reaches the four auxiliary amplifiers, so VDSREF's two
+trunks start together too, and every label pair is 1.4 um apart. On that
+layout the system bench at tt keeps its time step (``function_typical`` in
+the CI run that the README names).
 
 On that core the CMFB kept 59.6 degrees at ss_cold and 12 dB, and the
 studies configuration's mismatch run of loop_cmfb at ss_cold read 53.9
@@ -633,10 +659,116 @@ same run on commit c0deec7 reads -0.78 to -0.86 dB and an output common
 mode 33 mV below VOCM at tt, still outside the rows. Moving the tracking
 diode XDL and its cascode into the load rows took the common-mode error to
 -45 mV in the same run, so they went back to the replica's PMOS row. The
-pending list holds the item with the levers that remain. The study was not
-rerun after commit c0deec7. KLayout's strmxor finds no difference between
-that commit's GDS and the one built from commit 7029b3a, so its figures
-stand for the core that the real-number model was fitted to.
+GDS built from commit 7029b3a is the same as that of commit c0deec7
+(KLayout's strmxor), so these figures stand for the core that the
+real-number model was fitted to. The core was then redrawn as the following
+paragraphs tell.
+
+A diagnostic deck (not committed), which runs the operating point of the ac
+bench's circuit and one ac point at 1 MHz on the resistance extraction at tt
+and 12 dB, split that core's -0.78 dB as follows. The main triode units
+matched the replica within 1.5 mV of VDS and their sources moved by 0.16% of
+the input, so the transconductor itself lost only about 0.1 dB. Rref read
+6.5% high. Each of its 16 segments reached the next through two via stacks
+and a track, about 90 ohm a joint, while the model of each segment with
+``postsim=1`` leaves out only its contacts. The PMOS copies of I_REF read
+6.6% low, since VDDA at the replica's PMOS row sat 5 mV below the pin where
+the bias block makes VBP, and the NMOS sink XIB read 2.9% low. Half of Rref's
+current comes from each, so the copy into X and the current through Rref
+disagreed by about 2%. The segments are now joined head to head on Metal1,
+which took the same deck from -0.78 to -0.34 dB.
+
+The supplies then moved onto TopMetal2 bands, each over a Metal5 strap and
+tied to it every 30 um, which cut the VDDA spread across the cell from 6.4 to
+1.6 mV and brought every I_REF copy within 1.3% of the capacitance-only
+figure. The first ties between strap and band failed DRC rule TV1.d, since
+a row of three TopVia1 left 0.39 um of TopMetal1 enclosure against 0.42, so
+each tie now has two columns. The loads and their cascodes became 32 units
+of 20 um, each with its own source via stack as the tracking diode has, and
+XDL and XDLC sit in the middle of the load rows on the loads' VDDA track. With the triode drains
+sensed at one unit's drain bar (below), the deck read -0.175 dB and an output
+common mode 4.5 mV low.
+
+The drains DP and DN were sensed at the far end of their trunks, and their
+VDS differed by 1.1 to 1.4 mV, which left 16 to 20 mV of differential offset
+at the outputs. Each drain, and each replica drain, is now sensed by its own
+wire from the drain bar of one unit near the centre of the array to the
+auxiliary amplifiers' inputs, and the offset fell to 1.1 mV. The replica
+gates had the same fault. XIBC sits beside the array, so the current of GA
+ran 500 um down a 0.3 um trunk from the end of Rref, and XTA's gate tapped
+that trunk at the array, which put 2.4 mV, about 236 ohm, in series with Rref
+on that side and 0.9 mV on GB's. The gates of XTA and XTB are now sensed at
+the end heads of Rref, and the currents of XIBC and XITC enter by a Metal1
+stub beside each head. The deck then read -0.017 dB and -2.9 mV.
+
+With each loop's two trunks placed first and side by side, the labels of
+CGP and CGP_LOOP still came out 11.2 um apart, because the driving trunk's
+slot lay between the keep-outs of two supply straps. The driving trunk now
+takes the nearest slot whose right neighbour is also free, so every pair is
+1.4 um apart.
+
+On the core of commit 7c3e562 the study's ac bench met its rows at ss_cold
+and ff_hot, but its thd bench read -44.9 dB at ff_hot, against -54.6 dB on
+the capacitance-only extraction. The third harmonic grew while a DC sweep of
+the same two netlists gave the same curvature, so the loss was dynamic, and
+the main aux loops' gain at 1 MHz fell by only 1.1 dB. Each triode unit's
+source reached VSS through one via a level, about 35 ohm, and the signal
+current moved each unit's VGS and VDS through it. Every source on the
+branch nets and the supplies now has two by two Via1 and Via2, and every
+riser of those nets lands on its track with three Via3. A side's
+differential source resistance fell from 2.17 to 0.95 ohm, and THD at
+ff_hot to -46.7 dB. The same thd run at ss_cold did not finish within
+signoff's default of 30 minutes, so the study's configuration allows the
+ac bench 90 minutes and the thd bench 120.
+
+The resistance extraction's operating point at ss_cold converges only by
+source stepping or by ngspice's transient operating point, and whether
+either succeeds changes with small differences of deck and options. The
+first full run of ``make resistance-extraction`` (commit 967b921, 1 Tohm
+shunts, ``J=5``) met every figure it printed, but its ac run at ss_cold and
+12 dB failed at the operating point, which left the gain rows out of
+``values.csv`` and stopped the summary. With 10 Gohm shunts that deck
+converged when run by hand, so the study's configuration now uses them. The
+second full run (commit b7287b9, ``J=8``) then lost the thd bench's
+operating point at ss_cold, and its ac runs at ss_cold and codes 0 and 3
+were still in their transient operating point after 40 minutes, when the
+run was stopped to leave the machine to CI. The README takes those three
+figures from the other runs on the same GDS and names each. A robust
+operating point at ss_cold on the resistance extraction, for example from
+nodesets, is not built.
+
+On the redrawn core the sign-off's transient benches run longer. In the
+clean-clone CI run of commit c2bab42 the system bench took 1149 to 1220 s a
+corner, against about 780 s at ss_cold before, and the whole of ``.ci/run``
+took 26.5 minutes and 170 CPU minutes, over its budget of 25 minutes and 120
+CPU minutes. The merged netlist holds 1118 capacitors against 1075 before
+and the same 101 devices, so its size does not explain it. The cause has not
+been found, and the pending list holds the item.
+
+You run the study with ``make resistance-extraction``, outside CI, on the GDS
+that ``build/layout`` holds. It runs the ac, thd and wiring benches of the
+resistance-extraction configuration at tt, ss_cold and ff_hot. The summary
+that follows gives, for each corner, the worst gain error and output common
+mode of the four codes and THD at 12 dB against their sign-off rows, and the
+wiring bench's figures. The target fails when one of the three rows is
+missed.
+
+The wiring bench takes the operating point of the macro as the ac bench sets
+it up at 12 dB. It finds the triode units in the extracted netlist by their
+gate net and the sense point of each drain net by the gate pieces of the
+auxiliary amplifier's input device. For each main side (p, n) and replica
+device (a, b) it prints the units' drain current, the mean rise of their
+sources above the VSS pin, that rise over the drain current, and the units'
+mean drain voltage less the sense point's. The rise over the current is
+mostly VSS wiring that the groups share, so it does not measure
+degeneration. A second operating point with a 5 mV differential input step
+gives what does. A side's differential source resistance is the change of
+the two sides' mean source difference over the change of their current
+difference, and the replica's own lead is the difference of A's and B's
+source rises over the difference of their currents. The plan asks for the
+former under about 2 ohm, or the latter at 16 times it. On the core of
+commit 7c3e562, with one via a level under each source, the bench read 2.17
+and 36.1 ohm at tt. The study's figures on the final core are in the README.
 
 In the analog configuration, listing the bias block and the load string as
 cells with no layout left the bandwidth row unmeasured, so the ac bench
@@ -742,11 +874,12 @@ The margins that fall short of the aims are these. Replica aux loop B has
 55.5 degrees at ff, 0 C and 1.08 V at code 2, below the 60 degrees aimed at
 and 0.5 degrees above the specification's 55. On the schematic it had 59.2
 there, and the extracted wiring of its output and its cascode gate takes the
-rest. THD at ff, 70 C and 1.08 V is -52.1 dB, 0.1 dB inside the stretch
-row, since the regulated cascodes are short of headroom at the output trough
-there (see THD at ff_hot above). Bandwidth at ff_hot with wcs passives is
-5.40 MHz, since the rppd load is then high and the common-mode capacitors
-add to it.
+rest. A larger zero resistor has since raised it to 71.2 degrees on commit
+3500765 (see Auxiliary amplifiers), and the crossings were not rerun. THD at
+ff, 70 C and 1.08 V is -52.1 dB, 0.1 dB inside the stretch row, since the
+regulated cascodes are short of headroom at the output trough there (see THD
+at ff_hot above). Bandwidth at ff_hot with wcs passives is 5.40 MHz, since
+the rppd load is then high and the common-mode capacitors add to it.
 
 The powerdown bench at ss, 0 C with bcs passives first lost its operating
 point, and the default transient fallback stopped with "timestep too small".

@@ -297,11 +297,12 @@ extraction has capacitance only.
        23 mV apart. A resistor of 3 ohm in the loads' supply alone moved the
        output common mode by -25 mV.
      - Serious
-     - The supply straps and wide tracks above. XDL stays in the replica's
-       PMOS row, since beside the loads it moved the common mode further.
-       The common mode still sits 33 mV low at tt with resistance
-       extracted.
-     - The ``ir_drop`` row of ``signoff/pending``
+     - The supply straps and wide tracks above. XDL first stayed in the
+       replica's PMOS row, since beside the loads it moved the common mode
+       further while the loads were drawn in units four times its size. It
+       now sits in the load rows as one more 20 um unit (see the review of
+       the wiring below).
+     - The resistance-extraction study's output common mode
    * - Replica A and B sat in different rows, 18 um apart along the VSS
        trunk, and 1.8 mV between their sources moved the gain by -0.28 dB.
      - Serious
@@ -310,22 +311,20 @@ extraction has capacitance only.
      - ``gain_error`` and ``gain_error_mismatch``
    * - The extraction has capacitance only, so no row sees an IR drop.
      - Serious
-     - Not fixed. The specification asks for capacitance-only extraction,
-       and every row holds on it. A run with resistance extracted reads a
-       gain error of -0.78 to -0.86 dB and a common-mode error of -33 mV at
-       tt, recorded in the design notes and held open on the pending list.
-     - ``signoff/pending``, the ``ir_drop`` row
+     - Sign-off still extracts capacitance only, as the specification
+       asks. A study outside CI takes the same GDS with its resistance, and
+       the core was redrawn until it held the gain, common-mode and THD
+       rows there (see the review of the wiring below).
+     - ``make resistance-extraction``
    * - The two ports of each loop were labelled up to 528 um apart and
        joined by an ideal tie, and 50 fF of tie wire on CGB took loop B from
        60.5 to 56.8 degrees at ff_hot.
      - Serious
-     - In part. Each loop's two trunks are drawn up to one height, where
-       their labels sit 18 to 197 um apart on one line, so the vertical
-       part of the tie is in the extraction and the horizontal part is
-       not. Placing the two trunks side by side took the labels to within
-       2.8 um, but the system bench then lost its time step at tt, so that
-       change was taken back (see the design notes).
-     - ``pm_aux``, ``pm_replica`` and ``pm_cmfb``
+     - At first in part, with labels 18 to 197 um apart, since side-by-side
+       trunks lost the system bench's time step at tt. The trunks are now
+       side by side with the replica loop opened at its follower's output
+       (see the review of the wiring below).
+     - ``pm_aux``, ``pm_aux_crossing``, ``pm_replica`` and ``pm_cmfb``
    * - All five MIM capacitors sat in one row on top, so the auxiliary
        outputs ran 300 to 700 um, CGP carried 70 fF of wire against 38 fF on
        CGN, and CGA coupled 11 fF to OUTN.
@@ -375,6 +374,135 @@ extraction has capacitance only.
        studies configuration then read 53.9 degrees in its worst sample,
        and 200 fF from each output to VSS now lowers the CMFB crossover.
      - ``pm_cmfb``, and the studies configuration's ``pm_cmfb_mismatch``
+
+Review of the drawn core with its wiring resistance
+---------------------------------------------------
+
+A resistance extraction of the drawn core, which sign-off does not run,
+showed that the core would not hold on silicon. The plan took three items
+from it. The table gives each, with the fix in the drawn core and the run
+that shows it. The study figures come from ``make resistance-extraction``,
+which runs the ac, thd and wiring benches on the resistance extraction at
+tt, ss_cold and ff_hot (see the README for the run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Shown by
+   * - With wiring resistance extracted the 12 dB gain read -0.78 dB at tt
+       and -0.82 dB at ff_hot, the output common mode sat 33 mV (tt) and
+       49 mV (ff_hot) low, and THD read -40.2 dB at ff_hot. The triode
+       drains were sensed on the wires that carry the branch current.
+     - Serious
+     - Rref joined head to head, since its via stacks added 6.5%. TopMetal2
+       bands over the supply straps, since the PMOS copies of I_REF read
+       6.6% low. DP, DN, DA and DB sensed at one unit's drain bar by their
+       own wires, and GA and GB at the end heads of Rref. The loads drawn as
+       20 um units with the tracking diode in their row on their VDDA
+       track. Four vias a level under every source on the branch nets and
+       supplies, since the source leads alone left THD at -44.9 dB at
+       ff_hot (design notes).
+     - The study: gain, output common mode and THD at the three corners
+   * - Source resistance degenerates the main sides, gm_eff = k VDS /
+       (1 + k Vov Rs), while the replica devices see none unless drawn so.
+     - Serious
+     - Every triode unit, main or replica, has the same source lead, so a
+       side's 16 units in parallel see one sixteenth of a replica device's.
+       The wiring bench prints the side's differential source resistance
+       and the replica's own lead: 0.95 ohm and 16.7 ohm at tt, a ratio of
+       17.5.
+     - The study's wiring bench
+   * - Each loop's ports were labelled 18 to 197 um apart and tied ideally
+       one level up. With 6 fF of tie wire replica aux loop B read 54.9
+       degrees at ff, 0 C, 1.08 V, and 2 of 30 samples fell under 55 with
+       no wire.
+     - Serious
+     - Each loop's two trunks on neighbouring slots, labelled 1.4 um apart.
+       The replica loop opens at its follower's output, so VDSREF's two
+       trunks start together. Loop B's zero resistor went from 26 to 46
+       kohm, which holds every aux loop above 60 degrees at that crossing.
+       The system bench at tt keeps its time step.
+     - ``pm_aux_crossing``, the label distances in the GDS, and
+       ``function_typical``
+
+One independent reviewer then read the redrawn core's script, schematics and
+GDS and ran short decks on its capacitance-only and resistance extractions
+at tt, ss_cold and ff_hot, some with chosen wires set to 1 mohm. The
+reviewer's gain figures are DC gains from a differential source in the ac
+bench's fixture. The reviewer did not run THD, the full ac bench, mismatch,
+loop_cmfb, power-down, noise or wake-up. Each finding was checked against
+the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Shown by
+   * - The merged netlist that sign-off simulates gives a multi-finger
+       device less gate capacitance than Magic's one device per finger (983
+       against 1037 fF for the replica aux pair device), so on the GDS of
+       commit 7c3e562 loop B read 54.3 degrees at ff, 0 C, 1.08 V on the
+       merged netlist and 51.7 on Magic's.
+     - Serious
+     - Loop B's zero resistor went to 46 kohm, which the reviewer's GDS did
+       not yet hold. On commit 967b921 the loop_aux bench on Magic's own
+       netlist reads 65.2 degrees for loop B at that crossing and at least
+       64.8 for every loop, at codes 0 and 2. The merge keeps ``ng``, the
+       kit's multi-finger form, as the design notes explain.
+     - ``pm_aux_crossing`` on the merged netlist, and that run on Magic's
+   * - The two sides are sensed at units in different places of the array,
+       which leaves -1.1 mV of differential output offset at 12 dB and tt
+       on the resistance extraction, and 0.04 mV with the sense wires'
+       nets at 1 mohm. No bench prints the offset.
+     - Minor
+     - Not changed. The offset is 0.2% of the 0.6 Vpp swing, and the
+       gain of each side moves by under 0.05 dB with the sense point.
+     - The reviewer's decks
+   * - Each replica unit is sensed above its own Via1, contacts and drain
+       strip, about 10.6 ohm, which raises the gain by about 0.036 dB.
+     - Minor
+     - Not changed. The study's gain error stays within 0.09 dB at every
+       code and corner.
+     - The study's ac bench
+   * - The I_REF copies sit 0.9 mV below the VDDA pin and 0.78 mV above the
+       VSS pin, where the bias block's diodes sit, and the gain holds by the
+       cancellation of two errors of about 0.07 and 0.05 dB.
+     - Minor
+     - Not changed. Both drops depend on how the level above ties the
+       supplies. The study holds the gain within 0.09 dB at every corner.
+     - The study's ac bench
+   * - The wiring bench's source resistance was the DC source rise over
+       the group's own current, mostly from VSS wiring that the groups
+       share, and did not measure degeneration.
+     - Minor
+     - The bench now also prints a side's differential source resistance
+       from a second operating point with a 5 mV input step, and the
+       replica's own lead from its two devices. Both match the reviewer's
+       solution of the VSS network (2.17 and 36.2 ohm on commit 7c3e562).
+     - The study's wiring bench
+   * - The ac bench's replica A monitor reads the amplifier's end of the
+       sense wire with the source at ground, and Magic's wire resistors
+       carry no process or temperature corner.
+     - Minor
+     - Stated in the study's description. The monitor's VDS over VDSsat
+       reads about 1% high on the resistance extraction, and the wiring
+       resistance is that of typical metal at every corner.
+     - ``studies/dawva_resistance.toml``
+
+The reviewer found sound the six label pairs (1.40 um apart in the GDS), the
+sense wires (no DC current), Rref's joints (10.2 ohm each in the extraction,
+about what the resistor model allows for), the loads' and tracking diode's
+sources (within 0.12 mV), the replica loop at tt (84.2 degrees merged, 85.7
+with wiring resistance), the supply drops inside the cell (1.83 mV on VDDA,
+1.95 mV on VSS at tt), and the kit's KLayout DRC and antenna decks on the
+GDS.
 
 Review of the real-number model
 -------------------------------

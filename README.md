@@ -133,19 +133,22 @@ committed.
 | Feature | How it is drawn |
 |---|---|
 | Input array | The 32 input units and the two replica units in one common-centroid array of 4 by 10, with replica A and B side by side at its centre, and 38 dummies with every terminal on VSS in a ring around it and in the centre slots |
-| Matched pairs | The PMOS loads and their cascodes in units of four fingers, the comparison mirror and its cascodes, and each auxiliary amplifier's input pair and sinks, interdigitated |
+| Matched pairs | The PMOS loads and their cascodes in 32 units of 20 um each, the comparison mirror and its cascodes, and each auxiliary amplifier's input pair and sinks, interdigitated |
+| Tracking diode | XDL and its cascode XDLC are one more 20 um unit in the middle of the load rows, on the loads' own VDDA track, so that the loads and their diode see the same supply and the same source lead |
+| Kelvin sense | DP and DN are sensed at the drain bar of the unit nearest the array's centre, and DA and DB at the replica units, each by its own wire to the auxiliary amplifiers' inputs. The replica gates GA and GB are sensed at the end heads of Rref, and the currents of XIBC and XITC enter by a Metal1 stub beside each head. No sense wire carries current |
+| Rref | The 16 segments lie in one row, joined head to head on Metal1, so no via stack sits in the string |
 | Rows | Each row holds one device type, with a substrate or well tie along both sides, so every N+ area lies within 20 um of a tie. Each PMOS row has one NWell |
 | Signal wiring | Metal1 and Metal2 inside a device, a Metal3 riser from each terminal, one Metal4 track for each net in the channel above the row, and one Metal5 trunk for each net that spans rows, laid over its own devices |
-| Supplies | VSS and VDDA get 1.6 um tracks in every channel, Metal5 straps 3 um wide every 40 um, and TopMetal1 rails below the rows, which carry their pins |
-| Branch nets | DP, DN, OUTP, OUTN and the load cascode sources, which carry the main branch current, get 1.6 um tracks and trunks with via arrays |
+| Supplies | VSS and VDDA get 1.6 um tracks in every channel, Metal5 straps 3 um wide every 40 um (VDDA 10 um right of VSS), a 4.8 um TopMetal2 band over each strap, tied to it every 30 um, and TopMetal1 rails below the rows, which carry their pins |
+| Branch nets | DP, DN, OUTP, OUTN and the load cascode sources, which carry the main branch current, get 1.6 um tracks and trunks with via arrays. Every source on these nets and on the supplies has two by two Via1 and Via2, and every riser of these nets lands on its track with three Via3 |
 | Capacitors | The four compensation capacitors sit beside their amplifiers and the two common-mode capacitors beside the loads, all between the supply straps. Cint, 70 um square, sits above every row |
-| Loop ports | Each loop's two ports, such as CGP and CGP_LOOP, are separate nets whose trunks reach one height, where their labels sit 18 to 197 um apart along one line. `dawva_core` joins them by an ideal tie, so that stretch of wire is not in the extraction |
-| Area | 0.216 mm², 214 by 1009 um |
+| Loop ports | Each loop's two ports, such as CGP and CGP_LOOP, are separate nets on neighbouring trunks, labelled 1.4 um apart at one height. `dawva_core` joins them by an ideal tie, so all of each loop's wire but those 1.4 um is in the extraction. The replica loop opens at its follower's output, before VDSREF reaches the four auxiliary amplifiers |
+| Area | 0.263 mm², 264 by 996 um |
 
 ![dawva_amp layout](doc/figures/dawva_amp_layout.png)
 
-The picture is made by `layout/render.py` from the GDS of commit c0deec7,
-which is the same GDS as that of commit b23a769, whose results follow.
+The picture is made by `layout/render.py` from the GDS of commit c2bab42,
+whose results follow.
 
 `make extract` extracts the GDS with signoff's Magic flow and then merges
 each group of parallel fingers into one device with
@@ -160,41 +163,44 @@ GDS and checks that its labels are the netlist's ports.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/dawva.toml
---release` on commit 4ad3033, which ended SIGNOFF PASS. In every row
-`dawva_amp` is the extracted layout (capacitance only, with its parallel
-fingers merged), while the bias block, the load string and the sequencer's
-kit cells are schematic. signoff's own table calls these rows schematic,
-because the configuration is of kind models. The model rows compare the
-real-number model with that extracted core. The Run column names the
-testbench, and the Corner column names the worst corner of the three (tt,
-ss_cold and ff_hot) unless the specification sets one. The rows from
-output_common_mode on are the project's own.
+Every figure in the first table comes from one run of `.ci/run` on a clean
+clone of commit c2bab42, with an empty HOME, which ended SIGNOFF PASS for
+both configurations. An earlier clean-clone run of commit cd83710, with the
+same circuits and GDS, gave the same table. In every row `dawva_amp` is the extracted layout
+(capacitance only, with its parallel fingers merged), while the bias block,
+the load string and the sequencer's kit cells are schematic. signoff's own
+table calls these rows schematic, because the configuration is of kind
+models. The model rows compare the real-number model with that extracted
+core. The Run column names the testbench, and the Corner column names the
+worst corner of the three (tt, ss_cold and ff_hot) unless the specification
+or the row sets one. The rows from output_common_mode on are the project's
+own.
 
 | Row | Limit | Result | Corner | Run |
 |---|---|---|---|---|
-| function_typical | within 0.5 dB | -0.08 dB | tt | system |
+| function_typical | within 0.5 dB | -0.09 dB | tt | system |
 | function | within 0.5 dB | -0.09 dB | ff_hot | system |
 | gain_error | within 0.5 dB | -0.09 dB | ff_hot, code 0 | ac |
-| gain_error_mismatch | within 0.8 dB | -0.19 dB | ss_cold, sample 2 | ac, 30 samples |
-| bandwidth | at least 5 MHz | 5.56 MHz | ss_cold, code 3 | ac |
-| thd | at most -46 dB | -54.4 dB | ff_hot | thd |
-| pm_aux | at least 55 deg | 60.1 deg | ff_hot, code 2, replica loop B | loop_aux |
-| pm_replica | at least 55 deg | 80.0 deg | ss_cold, code 3 | loop_replica |
-| pm_cmfb | at least 55 deg | 64.5 deg | ss_cold, code 2 | loop_cmfb |
-| wakeup | at most 5 us | 3.03 us | ss_cold | wakeup |
-| startup | at most 5 us | 3.01 us | ss_cold | startup |
+| gain_error_mismatch | within 0.8 dB | -0.30 dB | ss_cold, sample 29 | ac, 30 samples |
+| bandwidth | at least 5 MHz | 5.34 MHz | ss_cold, code 3 | ac |
+| thd | at most -46 dB | -54.7 dB | ff_hot | thd |
+| pm_aux | at least 55 deg | 61.8 deg | ff_hot, code 0, main loop N | loop_aux |
+| pm_replica | at least 55 deg | 79.8 deg | ss_cold, code 3 | loop_replica |
+| pm_cmfb | at least 55 deg | 64.9 deg | ss_cold, code 2 | loop_cmfb |
+| wakeup | at most 5 us | 3.04 us | ss_cold | wakeup |
+| startup | at most 5 us | 3.02 us | ss_cold | startup |
 | powerdown_current | at most 1 uA | 0.62 uA | ff_hot | powerdown |
 | active_power | at most 1.4 mW | 1.18 mW | tt | thd |
 | noise_stretch | at most 20 nV/rtHz | 76.8 nV/rtHz, missed | ss_cold | noise |
-| model_agreement | within 0.25 dB | -0.031 dB | ff_hot | model |
+| model_agreement | within 0.25 dB | -0.028 dB | ff_hot | model |
 | logic_checks, logic_failures, logic_reset | at least 3 checks, no failure, no unknown output | 100 checks, 0, 0 | | logic |
 | flow_violations, flow_setup, flow_hold | no violation, no negative slack | 0, 8.63 ns, 0.103 ns | slow and fast Liberty | flow |
 | output_common_mode | within 20 mV of VOCM | -5.5 mV | ff_hot, code 3 | ac |
-| output_common_mode_mismatch | within 30 mV of VOCM | +27.0 mV | ss_cold, sample 8 | ac, 30 samples |
-| thd_mismatch | at most -46 dB | -60.6 dB | ss_cold, sample 8 | thd, 30 samples |
-| thd_swing, thd_swing_mismatch | 0.6 Vpp within 1% | 0.598 to 0.599 Vpp | every corner and sample | thd |
-| model_agreement_band_edge | within 0.5 dB | -0.178 dB | ff_hot | model |
+| output_common_mode_mismatch | within 30 mV of VOCM | +20.2 mV | ss_cold, sample 1 | ac, 30 samples |
+| thd_mismatch | at most -46 dB | -61.7 dB | ss_cold, sample 9 | thd, 30 samples |
+| thd_swing, thd_swing_mismatch | 0.6 Vpp within 1% | 0.599 Vpp | every corner and sample | thd |
+| pm_aux_crossing | at least 55 deg | 65.5 deg | ff, 0 C, 1.08 V, code 0, sample 29, main loop P | loop_aux, 30 samples |
+| model_agreement_band_edge | within 0.5 dB | -0.143 dB | ff_hot | model |
 
 The faults check caught all four planted faults of this configuration: the
 4 dB switch on the 8 dB taps and the copied 12 dB segment (both by
@@ -204,40 +210,72 @@ fault, a missing via at replica A's gate, belongs to
 `signoff/dawva_amp.toml`, which checks the drawn core with DRC, LVS, the
 rule bench and the bandwidth on the extracted cell.
 
-That run took 19.0 minutes on 8 cores and 123 CPU minutes. The whole of
-`.ci/run`, on a clean clone of commit 3d98ef7 with an empty HOME, passed
-both configurations in 17.6 minutes on 8 cores and 109 CPU minutes (user
-plus system time from /usr/bin/time), 961 s of it in the specification step
-of `signoff/dawva.toml`. Its longest testbench run was the system bench at
-ss_cold, with about 780 s. Every figure of that run's table equals the one
-above to the digits shown.
+That run took 26.5 minutes on 8 cores and 170 CPU minutes (user plus
+system time from /usr/bin/time), 1446 s of it in the specification step of
+`signoff/dawva.toml`. This misses the budget of 25 minutes and 120 CPU
+minutes. The run of commit cd83710, which shared the machine with the
+resistance study, took 23.6 minutes and 128 CPU minutes, and the last run
+before the redraw, of commit 3d98ef7, 17.6 minutes and 109 CPU minutes. The
+longest testbench runs are now the system bench, 1149 to 1220 s at each
+corner, against about 780 s at ss_cold before the redraw, then the wakeup
+and startup benches, 635 to 856 s each. The cause of the slower transient
+runs on the redrawn core has not been found.
 
 Over the 30 mismatch samples at ss_cold the 12 dB gain error spreads from
--0.19 to +0.16 dB. Every code lies within 0.09 dB of its nominal gain at
-the three corners. The ac bench also prints replica A's VDS over its
-saturation voltage, 0.28 at ss_cold, 0.31 at tt and 0.37 at ff_hot.
+-0.30 to +0.20 dB. Every code lies within 0.1 dB of its nominal gain at
+the three corners. In the crossing row, replica aux loop B reads at least
+67.8 degrees in every sample.
 
 The output common mode lies within 6 mV of VOCM at every code and corner,
 and the thd bench sizes its tone so that the output is 0.6 Vpp in every
-run. In the wakeup bench the largest differential output during reset is
-3.1 mV, at ss_cold. The startup bench also prints the time from EN until
-the bias current and VDSREF settle. In the powerdown bench at ff_hot no
-node rises more than 3 mV above VDD, and the highest one is an internal
-node of the clock gate. The noise figure is a stretch goal and gates
-nothing.
-The model lies 0.011 to 0.031 dB below the transistors at 12 dB and 1 MHz,
-and 0.025 to 0.178 dB below at 5 MHz. With wiring resistance extracted,
-which the specification does not ask for and CI does not run, the gain
-error and the output common mode fall outside their rows (see the design
-notes). That study ran on the GDS of commit c0deec7 and was not rerun for
-this run, since KLayout's strmxor finds no difference between that GDS and
-the one built from commit 7029b3a. `signoff/pending` lists every open item
-with its reason.
+run. The noise figure is a stretch goal and gates nothing. The model lies
+0.008 to 0.028 dB below the transistors at 12 dB and 1 MHz, and 0.012 to
+0.143 dB below at 5 MHz. `signoff/pending` lists every open item with its
+reason.
+
+### With wiring resistance
+
+Sign-off extracts capacitance only, as the specification asks. `make
+resistance-extraction` runs the ac, thd and wiring benches on the same GDS
+with its wiring resistance extracted, outside CI. The table below comes from
+its run with `J=8` on commit b7287b9, whose GDS is the one signed off above.
+Its wire resistors are Magic's typical values at every corner. That run was
+stopped after 41 minutes, with the ac bench at ss_cold still searching for
+its operating point at codes 0 and 3 and the thd bench at ss_cold failed at
+its operating point ("timestep too small"), so the summary did not print.
+Those three figures come from other runs on the same GDS, each named below
+the table.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Gain error, worst of codes 0 to 3 | within 0.5 dB | -0.066 dB | -0.047 dB (a) | -0.084 dB |
+| Output common mode less VOCM, 12 dB | within 20 mV | -3.1 mV | +3.2 mV | -10.0 mV |
+| THD at 0.6 Vpp and 12 dB | at most -46 dB | -62.4 dB | -63.4 dB (b) | -46.9 dB |
+| A side's differential source resistance | about 2 ohm | 0.95 ohm | 0.95 ohm | 0.95 ohm |
+| Replica device's own source lead, and its ratio to a side's | 16 times | 16.7 ohm, 17.5 | 16.7 ohm, 17.5 | 16.6 ohm, 17.5 |
+| Units' mean drain less their sense point, main and replica | | 0.06 and 0.25 mV | 0.05 and 0.21 mV | 0.07 and 0.30 mV |
+
+(a) Code 3, from the study's ac deck at ss_cold run by hand with the same
+netlist and options, where it converged in 10 minutes. Code 0 reads +0.042 dB in the first run of
+`make resistance-extraction` (`J=5`, commit 967b921), which shunted each
+node by 1 Tohm. Codes 1 and 2 read +0.021 and +0.005 dB.
+
+(b) From `signoff sim studies/dawva_resistance.toml thd --corner
+ff_hot,ss_cold` on commit 967b921, with 1 Tohm shunts, which read -46.7 dB
+at ff_hot.
+
+Before the redraw a resistance extraction of the core read -0.78 dB of gain
+error and an output common mode 33 mV low at tt, and THD of -40.2 dB at
+ff_hot. The design
+notes tell what each change gained.
 
 The datasheet, `doc/datasheet.rst`, gives the electrical characteristics,
-the mismatch results and the main curves from the same run.
-`scripts/datasheet.py` writes its tables and plots with `make datasheet`,
-and the THD curve of the model comes from `make records` on commit d00591e.
+the mismatch results and the main curves from the release run of commit
+4ad3033, on the core as it was drawn before the wiring changes above. It
+has not been regenerated for the redrawn core, so its figures differ from
+the table above. `scripts/datasheet.py` writes its tables and plots with
+`make datasheet`, and the THD curve of the model comes from `make records`
+on commit d00591e.
 
 ## Setting up
 
@@ -265,7 +303,7 @@ bench and the reset test. The list of
 what is still open is `signoff/pending`, which `make test` prints before the
 sign-off starts.
 
-Five studies run outside CI:
+Six studies run outside CI:
 
 | Target | What it runs | Time |
 |---|---|---|
@@ -273,6 +311,7 @@ Five studies run outside CI:
 | `make wakeup-mismatch` | The wakeup bench over the 30 mismatch samples at ss_cold | about 47 minutes on 7 cores |
 | `make records` | The model bench at tt, then the model's long records in Icarus: THD against output amplitude at each code, a long spectrum with noise at 12 dB, and gain changes between frames | under a minute on one core |
 | `make crossings` | Each block's shortest bench (ac, loop_aux, loop_replica, loop_cmfb, thd and powerdown) at seven crossings of the specification's ranges | about 7 minutes on 4 cores |
+| `make resistance-extraction` | The ac, thd and wiring benches of `studies/dawva_resistance.toml` on the GDS with its wiring resistance extracted, at tt, ss_cold and ff_hot, then a summary against the gain, output common-mode and THD rows | about 40 minutes on 8 cores, longer when an operating point at ss_cold is slow to converge |
 | `signoff sim studies/dawva_studies.toml ...` | The `gain_parts` bench, which splits the gain at 1 MHz into its factors on the schematic, and mismatch runs of the loop benches at ss_cold | a few minutes a bench |
 
 `J=N` sets the number of cores for the make targets. The configuration
