@@ -34,9 +34,9 @@ xadc outp outn 0 bench_adc_load
 
 .control
 save all
-* Fall back to a transient in 10 ns steps, as the wakeup bench does, since
-* the default fallback failed at ss, 0 C with bcs passives
-optran 1 1 1 10n 10u 0
+* Find the operating point as the wakeup bench does, since ngspice's default
+* fallback failed at ss, 0 C with bcs passives
+optran 1 0 1 10n 1u 0
 tran 1n 3u 0 1n
 meas tran idd avg i(vdd) from=1u to=3u
 let idd_ua = -idd * 1e6

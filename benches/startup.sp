@@ -110,11 +110,10 @@ let vout = v(outp5) - v(outn5)
 wrdata startup_outputs_high.txt vout
 
 * Load and run the supply start
-* Fall back on a transient in 10 ns steps for its operating point, as in
-* the wakeup bench
+* Find its operating point as the wakeup bench does
 alterparam part=2
 reset
-optran 1 1 1 10n 10u 0
+optran 1 0 1 10n 1u 0
 save outp1 outn1 xdut1.en xdut1.vdsref @n.xdut1.xcore.xbias.xp0.nsg13_lv_pmos[ids]
 tran 5n 7.5u 0 5n
 

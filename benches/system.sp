@@ -38,14 +38,16 @@ xdut inp inn outp outn g1 g0 pd clk ready iref vocm vdd 0 dawva
 xadc outp outn 0 bench_adc_load
 
 .control
-* Fall back on a 10 us transient in 10 ns steps for the operating point
-* Gmin and source stepping fail at tt and ss_cold with the macro powered
-* down, and the default fallback in 100 ns steps then failed at ss_cold.
-* A transient alone failed at ff_hot, where gmin stepping converges.
-optran 1 1 1 10n 10u 0
+* Skip gmin stepping and fall back on 1 us of transient in 10 ns steps
+* With the macro powered down, gmin stepping fails at tt and ss_cold after
+* about 45 s, source stepping fails there too, and the transient converges.
+* Source stepping converges at ff_hot, where a transient alone failed.
+optran 1 0 1 10n 1u 0
 
 save inp inn outp outn ready
-tran 1n 9.5u 0 1n
+
+* Cap the step at 4 ns, inside the 4.5 ns that measure.gain accepts at 1 MHz
+tran 1n 9.5u 0 4n
 meas tran ready_rise when v(ready)=0.6 rise=1
 let ready_us = ready_rise * 1e6
 echo "ready_us = $&ready_us"

@@ -44,7 +44,9 @@ alter @vip[sin] = [ 0.65 $tone 1meg ]
 alter @vin[sin] = [ 0.65 $tone 1meg 0 0 180 ]
 
 * Run the tone
-tran 1n 6u 0 1n
+* A step of at most 2 ns keeps the 1 ns resampling within 2e-5 of the
+* tone's amplitude, below the 1e-4 that measure.thd allows.
+tran 1n 6u 0 2n
 let vout = v(outp) - v(outn)
 meas tran output_max max vout from=2u to=6u
 meas tran output_min min vout from=2u to=6u
@@ -58,7 +60,7 @@ if swing_error > 0.005
   set tone = "$&tone"
   alter @vip[sin] = [ 0.65 $tone 1meg ]
   alter @vin[sin] = [ 0.65 $tone 1meg 0 0 180 ]
-  tran 1n 6u 0 1n
+  tran 1n 6u 0 2n
   let vout = v(outp) - v(outn)
   meas tran output_max max vout from=2u to=6u
   meas tran output_min min vout from=2u to=6u

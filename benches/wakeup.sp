@@ -49,11 +49,11 @@ xdut2 inp2 inn2 outp2 outn2 vocm iref2 enb rst s0 s1 s2 vdd 0
 xadc2 outp2 outn2 vocm 0 bench_adc_load_common
 
 .control
-* Fall back on a 10 us transient in 10 ns steps for the operating point
-* Gmin and source stepping fail at tt and ss_cold with the macro powered
-* down, and the default fallback in 100 ns steps then failed at ss_cold.
-* A transient alone failed at ff_hot, where gmin stepping converges.
-optran 1 1 1 10n 10u 0
+* Skip gmin stepping and fall back on 1 us of transient in 10 ns steps
+* With the macro powered down, gmin stepping fails at tt and ss_cold after
+* about 45 s, source stepping fails there too, and the transient converges.
+* Source stepping converges at ff_hot, where a transient alone failed.
+optran 1 0 1 10n 1u 0
 
 save outp1 outn1 outp2 outn2 ready rst
 tran 5n 6.25u 0 5n
