@@ -353,8 +353,7 @@ Replica loop B printed 415 degrees
    into -180 to 180 degrees before they print it.
 
 Replica loop B at 56 degrees with its ports' wire drawn
-   With each loop's two ports drawn 1.4 to 2.8 um apart on commit 363d352,
-   loop B read 55.9 degrees at ff, 0 C, 1.08 V and code 2, against the 60
+   With each loop's two ports drawn 1.4 to 2.8 um apart, loop B read 55.9 degrees at ff, 0 C, 1.08 V and code 2, against the 60
    aimed at, and 60.5 at ff_hot. Its phase still rose from the replica
    loop's path at its 7.1 MHz crossover and peaked only near 15 MHz. A
    smaller capacitor moves the crossover up into that rise but takes loop A
@@ -363,8 +362,9 @@ Replica loop B at 56 degrees with its ports' wire drawn
    55.5. The zero resistor is now 46 kohm (rppd 0.5 by 90 um) in place of
    26 kohm, which moves the zero from 16 to 9 MHz and helps both loops.
 
-   On commit 3500765 loop B reads 71.2 degrees at that crossing and code 2,
-   and its worst mismatch sample over the four codes reads 70.3. The
+   With that resistor, on the core before the source vias of the drawn
+   core's notes, loop B read 71.2 degrees at that crossing and code 2, and
+   its worst mismatch sample over the four codes read 70.3. The
    crossing's least margin is then main loop P's at code 0, 66.4 degrees
    with mismatch off and 66.0 in sample 9, which the project's row
    pm_aux_crossing holds. 10 fF more from CGB to VSS, in a copy of the bench
@@ -707,7 +707,8 @@ slot lay between the keep-outs of two supply straps. The driving trunk now
 takes the nearest slot whose right neighbour is also free, so every pair is
 1.4 um apart.
 
-On the core of commit 7c3e562 the study's ac bench met its rows at ss_cold
+On the core with Kelvin sense and one via a level under each source, the
+study's ac bench met its rows at ss_cold
 and ff_hot, but its thd bench read -44.9 dB at ff_hot, against -54.6 dB on
 the capacitance-only extraction. The third harmonic grew while a DC sweep of
 the same two netlists gave the same curvature, so the loss was dynamic, and
@@ -721,29 +722,53 @@ ff_hot to -46.7 dB. The same thd run at ss_cold did not finish within
 signoff's default of 30 minutes, so the study's configuration allows the
 ac bench 90 minutes and the thd bench 120.
 
-The resistance extraction's operating point at ss_cold converges only by
-source stepping or by ngspice's transient operating point, and whether
-either succeeds changes with small differences of deck and options. The
-first full run of ``make resistance-extraction`` (commit 967b921, 1 Tohm
-shunts, ``J=5``) met every figure it printed, but its ac run at ss_cold and
-12 dB failed at the operating point, which left the gain rows out of
-``values.csv`` and stopped the summary. With 10 Gohm shunts that deck
-converged when run by hand, so the study's configuration now uses them. The
-second full run (commit b7287b9, ``J=8``) then lost the thd bench's
-operating point at ss_cold, and its ac runs at ss_cold and codes 0 and 3
-were still in their transient operating point after 40 minutes, when the
-run was stopped to leave the machine to CI. The README takes those three
-figures from the other runs on the same GDS and names each. A robust
-operating point at ss_cold on the resistance extraction, for example from
-nodesets, is not built.
+The resistance extraction's operating point at ss_cold failed by gmin and
+source stepping, and ngspice's transient operating point then ran for tens
+of minutes. With 1 Tohm shunts the study's ac run at ss_cold and 12 dB
+failed there, and with 10 Gohm shunts runs at ss_cold were still in their
+transient operating point after 40 minutes. Nodesets at the main nets, from
+the capacitance-only operating point, let source stepping converge after 12
+minutes. With ngspice's KLU solver and no nodesets, source stepping
+converged and the whole ac run at ss_cold and 12 dB took 2 minutes, with the
+same output common mode to 0.01 mV. Every analysis solves its operating
+point afresh, so a thd run holds three or four of them. The study's
+configuration now solves with KLU and 10 Gohm shunts and sets no
+nodesets. KLU stays out of the sign-off, since it breaks .noise.
+``make resistance-extraction J=4`` on commit b949480 then ran in 6.5
+minutes and met every row at every corner, as the README lists.
 
-On the redrawn core the sign-off's transient benches run longer. In the
-clean-clone CI run of commit c2bab42 the system bench took 1149 to 1220 s a
-corner, against about 780 s at ss_cold before, and the whole of ``.ci/run``
-took 26.5 minutes and 170 CPU minutes, over its budget of 25 minutes and 120
-CPU minutes. The merged netlist holds 1118 capacitors against 1075 before
-and the same 101 devices, so its size does not explain it. The cause has not
-been found, and the pending list holds the item.
+CI missed its budget of 25 minutes and 120 CPU minutes on the redrawn
+core. The clean-clone CI run of commit b949480 took 28.6 minutes and 171
+CPU minutes. Its nine runs of the system, wakeup and startup benches took
+692 to 1036 s each, about 125 CPU minutes together, and they are the nine
+runs that carry the sequencer. The redraw is not the cause. On one machine,
+run beside each other, the system bench at tt took 929 s on the GDS of
+commit 3d98ef7 and 974 s on the redrawn core. A profile of its first 1.2 us
+gave 14,192 Newton iterations with CLK reaching the sequencer and 4,385
+with CLK held low, so each CLK edge costs about 240 iterations. Matrix
+loading took 88% of the time, and the sequencer's 20 flip-flops and 60
+gates hold 966 of the 1,096 transistors. The number of iterations was the
+same with itl4 at 50, and a reltol of 1e-3 lost the run on a CLK
+edge, as it had on the schematic.
+
+Three changes cut the lone runs at tt. The clocked benches skip gmin
+stepping, which failed at tt and ss_cold after about 45 s, and their
+transient operating point now runs for 1 us. That took the operating point
+of the system bench from 75 to 20 s at tt and from 61 to 14 s at ss_cold.
+The system bench caps its step at 4 ns, inside the 4.5 ns that
+measure.gain accepts, which took it from 974 to 752 s in runs beside other
+work and moved each code's gain error by less than 0.0001 dB. The thd bench
+caps its step at 2 ns, which moved THD by 0.002 dB at tt and cut its run
+by a quarter. A 4 ns cap moved THD at ff_hot by 0.02 dB. In CI, with eight
+runs at once, each run takes about 30% longer than alone, and with nine
+long runs on eight cores one core runs two of them. In the run of commit
+b949480 the third startup run started 867 s into the specification step.
+Listing the clocked benches first in the configuration, on commit 12fc383,
+did not move it, since signoff starts its runs in the order of the
+specification's rows, so that order was taken back. The clean-clone run of
+commit 12fc383 took 29.7 minutes and 186 CPU minutes, 9% more CPU time than
+the run of commit b949480 with the same circuits and benches. The pending
+list holds the item.
 
 You run the study with ``make resistance-extraction``, outside CI, on the GDS
 that ``build/layout`` holds. It runs the ac, thd and wiring benches of the
@@ -766,9 +791,8 @@ gives what does. A side's differential source resistance is the change of
 the two sides' mean source difference over the change of their current
 difference, and the replica's own lead is the difference of A's and B's
 source rises over the difference of their currents. The plan asks for the
-former under about 2 ohm, or the latter at 16 times it. On the core of
-commit 7c3e562, with one via a level under each source, the bench read 2.17
-and 36.1 ohm at tt. The study's figures on the final core are in the README.
+former under about 2 ohm, or the latter at 16 times it. On the core with
+one via a level under each source, the bench read 2.17 and 36.1 ohm at tt. The study's figures on the final core are in the README.
 
 In the analog configuration, listing the bias block and the load string as
 cells with no layout left the bandwidth row unmeasured, so the ac bench
@@ -874,8 +898,8 @@ The margins that fall short of the aims are these. Replica aux loop B has
 55.5 degrees at ff, 0 C and 1.08 V at code 2, below the 60 degrees aimed at
 and 0.5 degrees above the specification's 55. On the schematic it had 59.2
 there, and the extracted wiring of its output and its cascode gate takes the
-rest. A larger zero resistor has since raised it to 71.2 degrees on commit
-3500765 (see Auxiliary amplifiers), and the crossings were not rerun. THD at
+rest. A larger zero resistor has since raised it to 71.2 degrees (see
+Auxiliary amplifiers), and the crossings were not rerun. THD at
 ff, 70 C and 1.08 V is -52.1 dB, 0.1 dB inside the stretch row, since the
 regulated cascodes are short of headroom at the output trough there (see THD
 at ff_hot above). Bandwidth at ff_hot with wcs passives is 5.40 MHz, since

@@ -447,12 +447,12 @@ the runs named.
      - Shown by
    * - The merged netlist that sign-off simulates gives a multi-finger
        device less gate capacitance than Magic's one device per finger (983
-       against 1037 fF for the replica aux pair device), so on the GDS of
-       commit 7c3e562 loop B read 54.3 degrees at ff, 0 C, 1.08 V on the
+       against 1037 fF for the replica aux pair device), so on the GDS with
+       Kelvin sense and the 26 kohm zero resistor loop B read 54.3 degrees at ff, 0 C, 1.08 V on the
        merged netlist and 51.7 on Magic's.
      - Serious
      - Loop B's zero resistor went to 46 kohm, which the reviewer's GDS did
-       not yet hold. On commit 967b921 the loop_aux bench on Magic's own
+       not yet hold. On the signed-off GDS the loop_aux bench on Magic's own
        netlist reads 65.2 degrees for loop B at that crossing and at least
        64.8 for every loop, at codes 0 and 2. The merge keeps ``ng``, the
        kit's multi-finger form, as the design notes explain.
@@ -485,7 +485,8 @@ the runs named.
      - The bench now also prints a side's differential source resistance
        from a second operating point with a 5 mV input step, and the
        replica's own lead from its two devices. Both match the reviewer's
-       solution of the VSS network (2.17 and 36.2 ohm on commit 7c3e562).
+       solution of the VSS network (2.17 and 36.2 ohm with one via a level
+       under each source).
      - The study's wiring bench
    * - The ac bench's replica A monitor reads the amplifier's end of the
        sense wire with the source at ground, and Magic's wire resistors

@@ -147,7 +147,7 @@ committed.
 
 ![dawva_amp layout](doc/figures/dawva_amp_layout.png)
 
-The picture is made by `layout/render.py` from the GDS of commit c2bab42,
+The picture is made by `layout/render.py` from the GDS of commit 12fc383,
 whose results follow.
 
 `make extract` extracts the GDS with signoff's Magic flow and then merges
@@ -164,9 +164,8 @@ GDS and checks that its labels are the netlist's ports.
 ## Results
 
 Every figure in the first table comes from one run of `.ci/run` on a clean
-clone of commit c2bab42, with an empty HOME, which ended SIGNOFF PASS for
-both configurations. An earlier clean-clone run of commit cd83710, with the
-same circuits and GDS, gave the same table. In every row `dawva_amp` is the extracted layout
+clone of commit 12fc383, with an empty HOME, which ended SIGNOFF PASS for
+both configurations. In every row `dawva_amp` is the extracted layout
 (capacitance only, with its parallel fingers merged), while the bias block,
 the load string and the sequencer's kit cells are schematic. signoff's own
 table calls these rows schematic, because the configuration is of kind
@@ -210,16 +209,14 @@ fault, a missing via at replica A's gate, belongs to
 `signoff/dawva_amp.toml`, which checks the drawn core with DRC, LVS, the
 rule bench and the bandwidth on the extracted cell.
 
-That run took 26.5 minutes on 8 cores and 170 CPU minutes (user plus
-system time from /usr/bin/time), 1446 s of it in the specification step of
-`signoff/dawva.toml`. This misses the budget of 25 minutes and 120 CPU
-minutes. The run of commit cd83710, which shared the machine with the
-resistance study, took 23.6 minutes and 128 CPU minutes, and the last run
-before the redraw, of commit 3d98ef7, 17.6 minutes and 109 CPU minutes. The
-longest testbench runs are now the system bench, 1149 to 1220 s at each
-corner, against about 780 s at ss_cold before the redraw, then the wakeup
-and startup benches, 635 to 856 s each. The cause of the slower transient
-runs on the redrawn core has not been found.
+That run took 29.7 minutes on 8 cores and 186 CPU minutes (user plus
+system time from /usr/bin/time), 1622 s of it in the specification step of
+`signoff/dawva.toml`. The clean-clone run of commit b949480, with the same
+circuits and benches, took 28.6 minutes and 171 CPU minutes. Both miss the
+budget of 25 minutes and 120 CPU minutes. The nine runs of the system,
+wakeup and startup testbenches, which carry the sequencer at transistor
+level, take 11 to 20 minutes each and about 125 CPU minutes together. The
+design notes give the analysis, and `signoff/pending` holds the item.
 
 Over the 30 mismatch samples at ss_cold the 12 dB gain error spreads from
 -0.30 to +0.20 dB. Every code lies within 0.1 dB of its nominal gain at
@@ -238,31 +235,18 @@ reason.
 Sign-off extracts capacitance only, as the specification asks. `make
 resistance-extraction` runs the ac, thd and wiring benches on the same GDS
 with its wiring resistance extracted, outside CI. The table below comes from
-its run with `J=8` on commit b7287b9, whose GDS is the one signed off above.
-Its wire resistors are Magic's typical values at every corner. That run was
-stopped after 41 minutes, with the ac bench at ss_cold still searching for
-its operating point at codes 0 and 3 and the thd bench at ss_cold failed at
-its operating point ("timestep too small"), so the summary did not print.
-Those three figures come from other runs on the same GDS, each named below
-the table.
+its run with `J=4` on commit b949480, whose GDS is the one signed off above.
+The run took 6.5 minutes. Its wire resistors are Magic's typical values at
+every corner, and it solves with KLU, which the sign-off does not use.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Gain error, worst of codes 0 to 3 | within 0.5 dB | -0.066 dB | -0.047 dB (a) | -0.084 dB |
-| Output common mode less VOCM, 12 dB | within 20 mV | -3.1 mV | +3.2 mV | -10.0 mV |
-| THD at 0.6 Vpp and 12 dB | at most -46 dB | -62.4 dB | -63.4 dB (b) | -46.9 dB |
+| Gain error, worst of codes 0 to 3 | within 0.5 dB | -0.066 dB, code 0 | -0.047 dB, code 3 | -0.084 dB, code 0 |
+| Output common mode less VOCM, worst of codes 0 to 3 | within 20 mV | -3.1 mV | +3.2 mV | -10.0 mV |
+| THD at 0.6 Vpp and 12 dB | at most -46 dB | -62.4 dB | -63.3 dB | -46.9 dB |
 | A side's differential source resistance | about 2 ohm | 0.95 ohm | 0.95 ohm | 0.95 ohm |
 | Replica device's own source lead, and its ratio to a side's | 16 times | 16.7 ohm, 17.5 | 16.7 ohm, 17.5 | 16.6 ohm, 17.5 |
 | Units' mean drain less their sense point, main and replica | | 0.06 and 0.25 mV | 0.05 and 0.21 mV | 0.07 and 0.30 mV |
-
-(a) Code 3, from the study's ac deck at ss_cold run by hand with the same
-netlist and options, where it converged in 10 minutes. Code 0 reads +0.042 dB in the first run of
-`make resistance-extraction` (`J=5`, commit 967b921), which shunted each
-node by 1 Tohm. Codes 1 and 2 read +0.021 and +0.005 dB.
-
-(b) From `signoff sim studies/dawva_resistance.toml thd --corner
-ff_hot,ss_cold` on commit 967b921, with 1 Tohm shunts, which read -46.7 dB
-at ff_hot.
 
 Before the redraw a resistance extraction of the core read -0.78 dB of gain
 error and an output common mode 33 mV low at tt, and THD of -40.2 dB at
@@ -311,7 +295,7 @@ Six studies run outside CI:
 | `make wakeup-mismatch` | The wakeup bench over the 30 mismatch samples at ss_cold | about 47 minutes on 7 cores |
 | `make records` | The model bench at tt, then the model's long records in Icarus: THD against output amplitude at each code, a long spectrum with noise at 12 dB, and gain changes between frames | under a minute on one core |
 | `make crossings` | Each block's shortest bench (ac, loop_aux, loop_replica, loop_cmfb, thd and powerdown) at seven crossings of the specification's ranges | about 7 minutes on 4 cores |
-| `make resistance-extraction` | The ac, thd and wiring benches of `studies/dawva_resistance.toml` on the GDS with its wiring resistance extracted, at tt, ss_cold and ff_hot, then a summary against the gain, output common-mode and THD rows | about 40 minutes on 8 cores, longer when an operating point at ss_cold is slow to converge |
+| `make resistance-extraction` | The ac, thd and wiring benches of `studies/dawva_resistance.toml` on the GDS with its wiring resistance extracted, at tt, ss_cold and ff_hot, then a summary against the gain, output common-mode and THD rows | about 6.5 minutes on 4 cores |
 | `signoff sim studies/dawva_studies.toml ...` | The `gain_parts` bench, which splits the gain at 1 MHz into its factors on the schematic, and mismatch runs of the loop benches at ss_cold | a few minutes a bench |
 
 `J=N` sets the number of cores for the make targets. The configuration
