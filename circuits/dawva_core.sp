@@ -9,11 +9,11 @@
 + CGP CGP_LOOP CGN CGN_LOOP CGA CGA_LOOP CGB CGB_LOOP VDSREF VDSREF_LOOP VBT VBT_LOOP
 
 * Drawn core
-XAMP INP INN OUTP OUTN VOCM IREF M VBNC VBP VBPC IBA1 IBA2 IBA3 IBA4 IBC VDDA VSS
+XAMP INP INN OUTP OUTN VOCM VBN M VBNC VBP VBPC IBA1 IBA2 IBA3 IBA4 IBC VDDA VSS
 + CGP CGP_LOOP CGN CGN_LOOP CGA CGA_LOOP CGB CGB_LOOP VDSREF VDSREF_LOOP VBT VBT_LOOP dawva_amp
 
 * Bias, power-down and reset
-XBIAS IREF ENB RST OUTP OUTN VDD VDDA VBNC VBP VBPC IBA1 IBA2 IBA3 IBA4 IBC VSS dawva_bias
+XBIAS IREF VBN ENB RST OUTP OUTN VDD VDDA VBNC VBP VBPC IBA1 IBA2 IBA3 IBA4 IBC VSS dawva_bias
 
 * Tapped load and gain switches
 XLOAD OUTP OUTN M S0 S1 S2 VSS dawva_load

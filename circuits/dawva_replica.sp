@@ -14,8 +14,14 @@
 
 * Sense input common mode
 * 40 kohm each, so an I_REF imbalance of 1% moves CMI by only 2 mV
-XRSP INP CMI VSS rppd w=0.5u l=77.6u
-XRSN INN CMI VSS rppd w=0.5u l=77.6u
+XRSP INP CMS VSS rppd w=0.5u l=77.6u
+XRSN INN CMS VSS rppd w=0.5u l=77.6u
+
+* Open the sense in power-down
+* The gate sits on VDDA, which the header switches off, so that the inputs
+* no longer feed Rref and the drain of XITC on the dead rail. It carries only
+* the imbalance of the I_REF copies, so its few kohm move CMI by under 1 mV.
+XCS CMS VDDA CMI VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=2.4p ps=21.36u pd=11u
 
 * Rref in two halves around the common mode, 20 kohm at tt
 * Each half is 8 segments of 1.25 kohm, so it carries rppd heads in the

@@ -238,7 +238,7 @@ def floorplan():
         + units(("XREP_XQA", "XREP_XQX"), 2, "ABBA") + ["XREP_XPT", "XREP_XQT"],
         ["XREP_XIT", "XREP_XITC", "XREP_XIX", "XREP_XIXC", "XREP_XIR1", "XREP_XIR2", "XREP_XIR3",
          "XREP_XIR4", "XREP_XIR5", "XREP_XIR6", "XREP_XIRC"],
-        ["XREP_XRSP", "XREP_XRSN"],
+        ["XREP_XRSP", "XREP_XRSN", "XREP_XCS"],
         [f"XREP_XRA{index}" for index in range(8, 0, -1)] + [f"XREP_XRB{index}" for index in range(8, 0, -1)]
         + ["XREP_XRF"],
     ]
