@@ -198,7 +198,9 @@ from each output to ground, feed the inputs through 200 ohm and the digital
 pins through 50 ohm with 1 ns edges, and take IREF from a PMOS mirror. Min
 and Max are taken over the corners at which the row is judged, and Typ is
 the tt figure. A row that the specification sets at one corner only says so
-in its condition. The Source column names what was simulated:
+in its condition. A row that sets its own supply and temperature names them
+after the corner, so ff_hot at 1.08 V and 0 C is the fast process with bcs
+passives at 1.08 V and 0 C. The Source column names what was simulated:
 
 .. list-table::
    :header-rows: 1
@@ -221,6 +223,10 @@ in its condition. The Source column names what was simulated:
 The noise row is estimated from .noise and is a stretch goal of the
 specification, which gates nothing. It is missed, and the pending list gives
 the reason. The THD row's stretch goal is printed beside its limit.
+
+A table of its own gives the current that each pin draws or delivers while
+PD is high, so that you can size the drivers and the references that stay on
+between frames. Their sum is the project's powerdown_pin_current row.
 
 .. include:: datasheet_tables.rst
 

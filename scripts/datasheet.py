@@ -27,6 +27,27 @@ NOMINAL_DB = {0: 0, 1: 4, 2: 8, 3: 12}
 MODEL_BENCH = "model"
 WAKEUP_BENCH = "wakeup"
 WAKEUP_RECORD = "wakeup_ready.txt"
+POWERDOWN_BENCH = "powerdown"
+PIN_CURRENT_FIGURE = "powerdown.pin_current_ua"
+PIN_LOG = "run.log"
+
+# Offsets of the reference's supply from VDD in the powerdown bench, in V
+REFERENCE_OFFSETS_V = (0.0, -0.03, 0.03)
+
+# Sources of the powerdown bench in the order its log prints them, with the
+# pins that each one drives
+PIN_SOURCES = (
+    ("vdd", "VDD", "supply"),
+    ("reference", "IREF", "reference current source"),
+    ("common_mode", "INP, INN", "input common mode, through 200 ohm each"),
+    ("vocm", "VOCM", "VOCM source"),
+    ("clock", "CLK", "clock driver, running"),
+    ("pd", "PD", "PD driver, high"),
+    ("gain", "G1, G0", "gain driver, both pins high"),
+)
+
+# Gain code of the thd bench where a row sets none
+THD_CODE = "3"
 
 # PD edge of the wakeup bench, as its post-processing takes it
 PD_FALL_S = 0.2125e-6
@@ -38,7 +59,10 @@ SOURCES_WITHOUT_CELLS = {
 }
 
 # Rows whose values are listed code by code
-ROWS_BY_CODE = {"gain_error", "output_common_mode"}
+ROWS_BY_CODE = {"gain_error", "output_common_mode", "thd_every_code"}
+
+# At-values that move a corner's supply or temperature, with their units
+CORNER_OVERRIDES = {"vdd": "V", "temp": "C"}
 
 LABELS = {
     "function_typical": "Gain error of the whole macro",
@@ -46,15 +70,18 @@ LABELS = {
     "gain_error": "Gain error at 1 MHz",
     "gain_error_mismatch": "Gain error at 1 MHz",
     "bandwidth": "-3 dB bandwidth",
-    "thd": "THD at 1 MHz and 0.6 Vpp",
-    "thd_stretch": "THD at 1 MHz and 0.6 Vpp",
-    "thd_mismatch": "THD at 1 MHz and 0.6 Vpp",
+    "thd": "THD at 12 dB, 1 MHz and 0.6 Vpp",
+    "thd_stretch": "THD at 12 dB, 1 MHz and 0.6 Vpp",
+    "thd_mismatch": "THD at 12 dB, 1 MHz and 0.6 Vpp",
+    "thd_every_code": "THD at 1 MHz and 0.6 Vpp",
     "pm_aux": "Phase margin, auxiliary loops",
+    "pm_aux_crossing": "Phase margin, auxiliary loops",
     "pm_replica": "Phase margin, replica loop",
     "pm_cmfb": "Phase margin, CMFB loop",
     "wakeup": "Wake-up time from PD falling",
     "startup": "Start-up time",
     "powerdown_current": "Supply current in power-down",
+    "powerdown_pin_current": "Current of all pins in power-down",
     "active_power": "Active power",
     "noise_stretch": "Input-referred noise at 1 MHz",
     "model_agreement": "Model gain less transistor gain, 12 dB, 1 MHz",
@@ -329,6 +356,90 @@ def read_records(path):
     return points
 
 
+def parse_pin_line(line, place):
+    """Reference offset and each source's current of one powerdown log line."""
+    words = line.split()
+    names = [name for name, _, _ in PIN_SOURCES]
+    expected = 2 + 2 * len(names) + 1
+    if len(words) != expected or words[0] != "offset" or not words[1].endswith(":") or words[-1] != "uA" \
+            or words[2:-1:2] != names:
+        raise MeasureError(f"{place}: cannot read '{line}', expected "
+                           f"'offset V: {' '.join(name + ' I' for name in names)} uA'")
+    try:
+        offset = float(words[1][:-1])
+        currents = [float(word) for word in words[3:-1:2]]
+    except ValueError:
+        raise MeasureError(f"{place}: cannot read '{line}', an offset or current is not a number") from None
+    if not all(math.isfinite(current) and current >= 0 for current in currents):
+        raise MeasureError(f"{place}: the currents in '{line}' must be finite magnitudes")
+    return offset, dict(zip(names, currents))
+
+
+def read_pin_log(path):
+    """Each source's current at each reference offset from a powerdown bench's log."""
+    path = Path(path)
+
+    # Read the log
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+
+    # Parse each offset line
+    runs = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.startswith("offset"):
+            continue
+        offset, currents = parse_pin_line(line.strip(), f"{path}:{number}")
+        known = [each for each in REFERENCE_OFFSETS_V if math.isclose(each, offset, abs_tol=1e-9)]
+        if not known:
+            raise MeasureError(f"{path}:{number}: offset {offset:g} V is not one of "
+                               f"{', '.join(f'{each:g}' for each in REFERENCE_OFFSETS_V)}")
+        if known[0] in runs:
+            raise MeasureError(f"{path}:{number}: a second line for offset {offset:g} V")
+        runs[known[0]] = currents
+
+    # Check that every run printed its line
+    missing = [f"{offset:g}" for offset in REFERENCE_OFFSETS_V if offset not in runs]
+    if missing:
+        raise MeasureError(f"{path}: no line for the reference offset {', '.join(missing)} V")
+    return runs
+
+
+@dataclass
+class PinCurrents:
+    """Worst current of each source over the reference offsets at one corner."""
+
+    corner: str
+    worst: dict
+    total: float
+
+
+def pin_currents(run, row, values):
+    """Worst current of each pin at every corner where the run holds the row."""
+    found = []
+    for corner in row.corners:
+        held = [value for value in values if value.corner == corner]
+        if not held:
+            continue
+        if len(held) > 1:
+            raise MeasureError(f"{row.name}: {len(held)} values at {corner}, one was expected")
+
+        # Take each source's worst offset
+        path = run_folder(run, POWERDOWN_BENCH, held[0].where) / PIN_LOG
+        report(PROGRAM, f"reading {path}")
+        runs = read_pin_log(path)
+        worst = {name: max(currents[name] for currents in runs.values()) for name, _, _ in PIN_SOURCES}
+
+        # Check that the log is the one that made the row
+        total = max(sum(currents.values()) for currents in runs.values())
+        if not math.isclose(total, held[0].value, rel_tol=1e-4, abs_tol=1e-9):
+            raise MeasureError(f"{path}: the worst sum of the pins is {total:g} uA, but the run's "
+                               f"{row.name} at {corner} is {held[0].value:g} uA")
+        found.append(PinCurrents(corner, worst, held[0].value))
+    return found
+
+
 # Tables
 
 def number(value):
@@ -367,12 +478,18 @@ def limits_text(rows):
 def condition_text(at, row, all_corners, codes=()):
     """Code and corners of a table line, with codes given for a line that spans several."""
     parts = [f"codes {min(codes)} to {max(codes)}"] if len(codes) > 1 else []
+    settings = dict(at)
     for key, value in at:
         if key == "gain_code" and value.isdigit() and int(value) in NOMINAL_DB:
             parts.append(f"code {value}, {NOMINAL_DB[int(value)]} dB")
-        else:
+        elif key not in CORNER_OVERRIDES:
             parts.append(f"{key} = {value}")
-    if set(row.corners) != set(all_corners):
+
+    # Name the supply and temperature that replace the corners' own
+    overrides = [f"{settings[key]} {unit}" for key, unit in CORNER_OVERRIDES.items() if key in settings]
+    if overrides:
+        parts.append(f"{', '.join(row.corners)} at {' and '.join(overrides)}")
+    elif set(row.corners) != set(all_corners):
         parts.append(f"{', '.join(row.corners)} only")
     return ", ".join(parts)
 
@@ -482,12 +599,13 @@ def generated_comment(run, name):
 
 def mismatch_cells(row, kept, corners):
     """Least and greatest sample of a mismatch row, which must have all its samples."""
-    counts = {}
+    # Count samples, not values, since a bench may print several figures a sample
+    samples = {}
     for value in kept:
-        counts[value.corner] = counts.get(value.corner, 0) + 1
-    for corner, count in counts.items():
-        if count != row.samples:
-            raise MeasureError(f"{row.name}: {count} samples at {corner}, the row asks for {row.samples}")
+        samples.setdefault(value.corner, set()).add(value.sample)
+    for corner, found in samples.items():
+        if len(found) != row.samples:
+            raise MeasureError(f"{row.name}: {len(found)} samples at {corner}, the row asks for {row.samples}")
     condition = condition_text(kept[0].at, row, corners) if len({value.at for value in kept}) == 1 else ""
     return [LABELS.get(row.name, row.about), condition, f"``{row.name}``", str(row.samples),
             sample_extreme(kept, min), sample_extreme(kept, max), limits_text([row]), row.unit or kept[0].unit]
@@ -510,8 +628,36 @@ def row_table(rows, values, sources, present, what, title, header, widths, cells
     return [rst_table(title, header + ["Source"], body, widths), missing_note(rows, present, what)]
 
 
+def pin_table(row, values, sources, run, name):
+    """Worst current of each pin in power-down at each corner, and their sum."""
+    kept = row_values(row, values)
+    if not kept:
+        return [f"This run holds no power-down current of the pins, since it has no figure for ``{row.name}``."]
+    report(PROGRAM, f"tabulating the pins' power-down current from {row.bench}")
+    corners = pin_currents(run, row, kept)
+    found = ", ".join(sorted({sources.of(row.bench, value) for value in kept}))
+    unit = row.unit or kept[0].unit
+
+    # List each pin, then the row's sum
+    body = []
+    for source, pins, driver in PIN_SOURCES:
+        body.append([pins, driver] + [number(corner.worst[source]) for corner in corners] + ["", unit, found])
+    body.append(["All", f"sum of the sources, ``{row.name}``"] + [number(corner.total) for corner in corners]
+                + [limits_text([row]), unit, found])
+    names = [corner.corner for corner in corners]
+    table = rst_table(f"Power-down current of each pin over {', '.join(names)}, {name}",
+                      ["Pin", "Driven by"] + names + ["Limit", "Unit", "Source"], body,
+                      [10, 30] + [9] * len(names) + [10, 6, 9])
+    offsets = " and ".join(f"{offset * 1e3:+.0f} mV" for offset in REFERENCE_OFFSETS_V if offset)
+    note = (f"The powerdown bench holds PD high and runs three transients at each corner, with the "
+            f"reference's supply at VDD and at {offsets} from it. Each pin's figure is its worst average "
+            f"current of the three, as a magnitude. The sum is the worst of the three runs' sums, so it can "
+            f"be less than the sum of the column.")
+    return [table, note]
+
+
 def build_tables(configuration, values, sources, run, name):
-    """The generated reStructuredText with its three tables."""
+    """The generated reStructuredText with its tables."""
     present = {value.row for value in values}
     sequencer = [row for row in configuration.rows if "no_corners" in configuration.benches.get(row.bench, {})]
     mismatch = [row for row in configuration.rows if row.samples and row not in sequencer]
@@ -537,6 +683,11 @@ def build_tables(configuration, values, sources, run, name):
     text.append(rst_table(f"Electrical characteristics over {', '.join(corners)}, {name}",
                           header, body, [22, 14, 16, 8, 8, 8, 12, 7, 9]))
     text.append(missing_note(electrical, present, "electrical"))
+
+    # Tabulate the pins' power-down current
+    for row in electrical:
+        if row.figure == PIN_CURRENT_FIGURE:
+            text += pin_table(row, values, sources, run, name)
 
     # Tabulate the mismatch rows and the sequencer's checks
     text += row_table(mismatch, values, sources, present, "mismatch", f"Fixed-seed mismatch samples, {name}",
@@ -608,23 +759,37 @@ def plot_gain(plt, run, name, corners):
     return png(plt, figure)
 
 
+def thd_points(values):
+    """Output swing and THD of the transistors at 12 dB at each corner, from the thd and thd_swing rows."""
+    thd = {value.corner: value.value for value in values if value.row == "thd" and value.sample is None}
+    if not thd:
+        raise MeasureError("the run holds no thd row for the transistor points")
+
+    # Take the swing at the thd bench's own code, where the thd row runs
+    swing = {}
+    for value in values:
+        code = dict(value.at).get("gain_code", THD_CODE)
+        if value.row == "thd_swing" and value.sample is None and code == THD_CODE:
+            if value.corner in swing:
+                raise MeasureError(f"the run holds two thd_swing values at code {THD_CODE} and {value.corner}")
+            swing[value.corner] = value.value
+    for corner in thd:
+        if corner not in swing:
+            raise MeasureError(f"the run holds thd but no thd_swing at code {THD_CODE} and {corner}")
+    return {corner: (swing[corner], thd[corner]) for corner in thd}
+
+
 def plot_thd(plt, run, name, values, corners, records_path, records_corner, records_name):
     """THD of the model against output swing, with the transistors' points at 0.6 Vpp."""
     points = read_records(records_path)
-    thd = {value.corner: value.value for value in values if value.row == "thd" and value.sample is None}
-    swing = {value.corner: value.value for value in values if value.row == "thd_swing" and value.sample is None}
-    if not thd:
-        raise MeasureError("the run holds no thd row for the transistor points")
-    for corner in thd:
-        if corner not in swing:
-            raise MeasureError(f"the run holds thd but no thd_swing at {corner}")
+    transistors = thd_points(values)
     figure, axes = new_figure(plt, "THD at 1 MHz and 12 dB against output swing",
                               f"Model: {records_name}, parameters at {records_corner}. "
                               f"Transistors (extracted dawva_amp): {name}.")
     axes.plot([swing for swing, _ in points], [thd for _, thd in points], color="C0",
               label=f"model, {records_corner}")
-    for index, corner in enumerate(corner for corner in corners if corner in thd):
-        axes.plot(swing[corner], thd[corner], marker="os^D"[index % 4], linestyle="none",
+    for index, corner in enumerate(corner for corner in corners if corner in transistors):
+        axes.plot(*transistors[corner], marker="os^D"[index % 4], linestyle="none",
                   color=f"C{index + 1}", label=f"transistors, {corner}")
     axes.set_xlabel("Differential output swing (Vpp)")
     axes.set_ylabel("THD (dB)")
