@@ -129,6 +129,12 @@ While PD is high, one header switch breaks the analog supply and CLK is
 gated off inside the macro. PD resets the sequencer asynchronously, with
 EN low, RST high and READY low. Keep PD high while VDD ramps.
 
+No pin feeds the switched-off supply. A transmission gate opens IREF and
+the mirror behind it sits at VSS, so IREF's source may stay on at a supply
+within 30 mV of VDD. A switch opens the path from INP and INN into the
+replica's common-mode sense, so the LNA may hold the inputs at their common
+mode.
+
 When PD falls, the sequencer runs through these steps, counted in rising
 edges of CLK:
 
@@ -231,10 +237,11 @@ between frames. Their sum is the project's powerdown_pin_current row.
 .. include:: datasheet_tables.rst
 
 With wiring resistance extracted, which the specification does not ask for
-and the sign-off does not run, the drawn core read a gain error of -0.78 to
--0.86 dB over the four codes and an output common mode 33 mV below VOCM at
-tt, outside the rows that the capacitance-only extraction meets. *Design
-notes*, section Drawn core, describes that run on commit c0deec7.
+and the sign-off does not run, the drawn core of commit 65e0ac3 holds the
+gain within 0.084 dB of nominal at every code, the output common mode
+within 10 mV of VOCM and THD at -46.9 dB or better at tt, ss_cold and
+ff_hot, in ``make resistance-extraction``. The README gives the figures of
+that run.
 
 Mismatch and crossings
 ----------------------
@@ -247,11 +254,11 @@ d3dc157 it came mostly from the replica devices' thresholds and the replica
 auxiliary amplifiers.
 
 The wake-up bench was run over the same 30 samples at ss_cold on the
-schematic of commit 438e0dc, outside CI. Samples 6, 9 and 20 stopped with a
-lost time step at a CLK edge, and the other 27 settle in 3.018 to 3.036 us
-(*Design notes*, section Wake-up under mismatch lost three samples). The
-three lost samples are on the pending list, and the wake-up under mismatch
-has not been run on the extracted core.
+schematic of commit 438e0dc, outside CI, where 27 samples settle in 3.018 to
+3.036 us. On the drawn core of commit 65e0ac3, 13 samples settle in 3.038
+to 3.054 us. Sample 3 stopped with a lost time step at a CLK edge, and the
+rest did not run to the end (*Design notes*, section Wake-up under mismatch
+lost three samples). The samples not shown are on the pending list.
 
 Each block's shortest bench was run at seven crossings of the
 specification's ranges on the extracted core of commit c0deec7, with the
@@ -260,7 +267,10 @@ specification sets holds at every crossing. The smallest margins there are
 replica auxiliary loop B at 55.5 degrees (ff, 0 C, 1.08 V, code 2), THD at
 -52.1 dB (ff, 70 C, 1.08 V) and a bandwidth of 5.40 MHz (ff_hot with wcs
 passives). The wake-up, start-up and system benches were not run at the
-crossings.
+crossings, and the crossings were not rerun on the redrawn core. The
+project's pm_aux_crossing row holds every auxiliary loop at ff, 0 C and
+1.08 V over the 30 samples in every sign-off run, as the second table above
+shows.
 
 Real-number model
 -----------------
@@ -326,5 +336,5 @@ Figures
 .. figure:: figures/dawva_amp_layout.png
    :alt: dawva_amp layout
 
-   The drawn core, 214 by 1009 um. Rendered by ``layout/render.py`` from the
-   GDS of commit c0deec7.
+   The drawn core, 264 by 1003 um. Rendered by ``layout/render.py`` from the
+   GDS of commit e15270f.

@@ -249,8 +249,10 @@ Main auxiliary loops at 36 degrees
    zero into the loop and flattens its gain. The pair at L = 2 um then added
    35 degrees of its own lag at 50 MHz. The pair is now 32/1 um at 5 uA, the
    common-gate devices carry 7.5 uA, and 40 fF at the output holds the
-   crossover between 43 and 56 MHz. The main loops now have 69 to 78
-   degrees at tt.
+   crossover between 43 and 56 MHz. The main loops then had 69 to 78
+   degrees at tt. In the clean-clone CI run of commit e15270f they read
+   64.3 to 65.8 degrees at tt and 61.8 at ff_hot and code 0, where
+   they cross over at 19.3 to 19.8 MHz.
 
 Main amplifier's mirror starved its common-gate device at ss_cold
    The 2/0.5 um mirror diode needed almost 0.7 V at ss_cold, which left the
@@ -295,9 +297,10 @@ Replica loop B at 32 degrees with a slow inner loop
    A first replica aux amplifier with its tail from a PMOS source crossed
    over near 5 MHz. Loop b is measured with the replica loop closed, so it
    also carries the replica loop's own path, which grows as about
-   2.35 MHz over f. The inner crossover is now held near 10 MHz, and a
-   series resistor with the compensation capacitor adds a zero near 16 MHz,
-   which gives 62 to 68 degrees on loop b.
+   2.35 MHz over f. The inner crossover was then held near 10 MHz, and a
+   series resistor with the compensation capacitor added a zero near
+   16 MHz, which gave 62 to 68 degrees on loop b. The resistor has since
+   grown, as the note on the drawn ports tells.
 
 Replica aux mirror sized for offset was too slow
    A mirror sized for low offset put its doublet near 10 MHz and cost about
@@ -543,6 +546,17 @@ Wake-up under mismatch lost three samples
    The cause of the lost time steps is not
    found, and the item stands on the pending list.
 
+   On the drawn core of commit 65e0ac3 the same target (``J=6``) settled the
+   nominal run in 3.040 us and 13 samples in 3.038 to 3.054 us, with 2.7 to
+   3.8 mV of differential output during reset. Sample 3 stopped at 1.55 us
+   with "timestep too small" at a CLK edge on the gate node of the bench's
+   reference mirror, which an ideal 10 uA source drives into the gate
+   capacitance of its two 8/2 um devices alone. That node is the likely
+   cause here too, and a capacitor on it is not built. Samples 8, 9 and 10
+   ran past signoff's 30 minutes a run while the machine also ran CI, and
+   the run was stopped before samples 18 to 30 to leave the machine to the
+   final CI run.
+
 Time step lost at CLK edges
    With the wider mirrors in the auxiliary amplifiers, the system, wake-up
    and startup benches stopped with "timestep too small" at CLK edges, on
@@ -551,6 +565,34 @@ Time step lost at CLK edges
    edge left ngspice with a stiff step it could not resolve. The bench parts
    now put 20 fF of pin and wire on CLK and 200 fF on the reference line, and
    the three benches run to the end at tt, ss_cold and ff_hot.
+
+Pins fed the switched-off rail
+   The powerdown bench read only the current into VDD, 0.62 uA at ff_hot,
+   but the node file of the CI run of commit fbc08a8 showed 6.4 uA drawn
+   from the input common-mode source and 20.2 uA from the reference's
+   supply at ff_hot, at least 10 uA of it through IREF into its clamp to
+   VSS. The inputs reached Rref through the common-mode sense resistors and
+   lifted GB above the switched-off VDDA, so the drain of XITC conducted
+   into its well and held VDDA at 0.27 V. IREF now enters through a
+   transmission gate whose NMOS gate EN comes from an inverter on VDD, the
+   mirror line VBN and the cascode line VBNC sit at VSS, and an NMOS switch
+   whose gate is VDDA opens the common-mode sense. The bench now prints each
+   external source's average current as a magnitude, with the reference's
+   supply at VDD and 30 mV either side. Run on commit 65e0ac3 with
+   ``signoff sim`` at one corner each, the worst sum reads 0.71 uA at
+   ff_hot, 0.60 uA of it into VDD, and 0.010 uA at ss_cold, and VDDA stays
+   below 0.11 V. The same bench on the circuit of commit e24cb36 read
+   10.17 uA from the reference and 1.34 uA from the input common mode at
+   tt.
+
+Output common mode closer to its mismatch row with the sense switch
+   In the clean-clone CI run of commit e15270f the worst mismatch sample of
+   the output common mode reads +28.9 mV against the row's 30 mV, where the
+   run of commit 12fc383, before the power-down switches, read +20.2 mV.
+   The cause is not yet split out. The new switch XCS carries the imbalance
+   of the I_REF copies into CMI, and its gate has only about 0.42 V of drive
+   over the input common mode at ss_cold, so its resistance is the first
+   suspect, and a wider or shorter switch the first fix to try.
 
 Drawn core
 ----------
@@ -735,7 +777,8 @@ point afresh, so a thd run holds three or four of them. The study's
 configuration now solves with KLU and 10 Gohm shunts and sets no
 nodesets. KLU stays out of the sign-off, since it breaks .noise.
 ``make resistance-extraction J=4`` on commit b949480 then ran in 6.5
-minutes and met every row at every corner, as the README lists.
+minutes and met every row at every corner. The run on commit 65e0ac3, with
+the power-down switches drawn, met them too, as the README lists.
 
 CI missed its budget of 25 minutes and 120 CPU minutes on the redrawn
 core. The clean-clone CI run of commit b949480 took 28.6 minutes and 171

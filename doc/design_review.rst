@@ -56,8 +56,9 @@ shows the fix, or says that none does yet.
    * - Replica auxiliary amplifiers copied from the main ones would cross
        over near the replica drain pole.
      - Serious
-     - A separate, slower replica amplifier, whose loops cross over at 7
-       to 11 MHz.
+     - A separate, slower replica amplifier. In the clean-clone CI run of
+       commit e15270f its loops cross over at 7.2 to 7.4 MHz (loop B) and
+       11.8 to 14.2 MHz (loop A).
      - ``pm_aux``, which prints all four auxiliary loops
    * - Gain codes synchronised bit by bit can show a wrong code for one cycle.
      - Minor
@@ -73,7 +74,7 @@ shows the fix, or says that none does yet.
    * - Short replica devices near pinch-off at ss_cold put the main gm
        above the replica's.
      - Minor
-     - Units of L = 3.2 um.
+     - Units of L = 3.6 um.
      - ``gain_error`` on ss_cold
    * - The gain budget's arithmetic was off and left out the current lost
        into the triode device's own conductance.
@@ -89,7 +90,7 @@ shows the fix, or says that none does yet.
    * - At 0 dB full scale the input device keeps little overdrive against its
        drain voltage at ss_cold.
      - Minor
-     - Full scale is defined at the output, and 3.2 um units keep the margin.
+     - Full scale is defined at the output, and 3.6 um units keep the margin.
      - No own row yet
    * - The bandwidth row would be judged on the schematic, because the plan
        had no configuration of kind analog and no extracted netlist of the
@@ -174,9 +175,10 @@ findings are the last three rows.
        near 1 MHz, which with a 5.5 MHz replica aux loop would leave
        52.6 degrees at ss with cap bcs.
      - Minor
-     - The replica aux loops cross near 10 MHz. The loop_replica bench
-       reads 0.9 to 1.4 MHz and more than 90 degrees at the three corners
-       and at ss with res and cap bcs, which the studies configuration runs.
+     - The replica aux loops cross over well above the replica loop. In
+       the clean-clone CI run of commit e15270f the loop_replica bench reads 1.0 to 1.4 MHz and
+       79.8 to 88.4 degrees at the three corners and four codes. The studies
+       configuration also runs it at ss with res and cap bcs.
      - ``pm_replica``, and ``loop_replica`` at the ``ss_cold_passive_bcs``
        corner of the studies configuration
    * - The mismatch budget closes only if whole amplifiers, not their input
@@ -580,3 +582,52 @@ over a 2^20-step record, its wake-up delay against the transistor wakeup
 bench at ss_cold (3.021 against 3.032 us), the decks' loads and sources, the
 bench's failure on each of seven broken decks, and both earlier planted
 faults.
+
+Review of power-down and the records
+------------------------------------
+
+The plan's review then added four items about power-down, THD at every
+code and the documents. The table gives each with its fix and the row or
+run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Shown by
+   * - In power-down the macro drew 0.62 uA from VDD but 6.4 uA from the
+       input common-mode source and at least 10 uA through IREF into its
+       clamp to VSS, and the inputs held the switched-off VDDA at 0.27 V.
+       The row counted VDD alone.
+     - Serious
+     - IREF enters through a transmission gate, and the common-mode sense
+       opens by a switch whose gate is VDDA. The powerdown bench prints the
+       average current of every external source as a magnitude, and their
+       sum is the project's own row.
+     - ``powerdown_pin_current``
+   * - Pulling PMOS bias lines to VDD would forward-bias the drains of
+       devices whose wells sit on the switched-off VDDA, and holding IREF
+       at VDD passes about 1 uA for each 13 mV by which the reference's
+       supply exceeds VDD.
+     - Serious
+     - No line is pulled above VSS in power-down. The IREF switch's PMOS
+       sits in a well on VDD, its mirror side VBN and the cascode line
+       VBNC are held at VSS, and the bench runs with the reference's supply
+       at VDD and 30 mV either side.
+     - ``powerdown_pin_current`` at the three supplies, and the bench's
+       highest node
+   * - THD at code 0 read -47.1 dB at ss_cold, 1.1 dB inside the limit,
+       with no row.
+     - Minor
+     - The thd bench runs at every code as the project's own row, and the
+       swing row follows it to every code.
+     - ``thd_every_code`` and ``thd_swing``
+   * - The documents carried figures that no longer held, among them the
+       replica loop's margin, the replica aux crossover, the unit length and
+       the main loops' margins at tt.
+     - Minor
+     - Each of those figures now names the run that made it.
+     - This review, the design notes and the README

@@ -53,14 +53,18 @@ synthesised sequencer. Each block is a hand-written SPICE subcircuit under
 | PD | in | Power-down, active high and asynchronous. Keep it high while VDD ramps |
 | CLK | in | 20 MHz sequencer clock, which may keep running in power-down |
 | READY | out | High once the output is valid after a wake-up |
-| IREF | in | 10 uA reference current, sunk by the macro |
+| IREF | in | 10 uA reference current, sunk by the macro. Open in power-down |
 | VOCM | in | 0.55 V output common-mode reference |
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 
 ## Operation
 
 While PD is high, one header switch breaks the analog supply and CLK is gated
-off inside the macro. When PD falls, the sequencer synchronises the release,
+off inside the macro. No pin then feeds the switched-off rail. A
+transmission gate opens IREF and the mirror behind it sits at VSS, and a
+switch on the analog supply opens the path from INP and INN into the
+replica's common-mode sense. IREF's source may stay on, at a supply within
+30 mV of VDD. When PD falls, the sequencer synchronises the release,
 enables the bias and shorts OUTP to OUTN for 56 clock cycles. It
 then releases the short, waits 4 more cycles and asserts READY. A new gain
 code is taken only after two successive samples of both pins agree.
@@ -143,11 +147,11 @@ committed.
 | Branch nets | DP, DN, OUTP, OUTN and the load cascode sources, which carry the main branch current, get 1.6 um tracks and trunks with via arrays. Every source on these nets and on the supplies has two by two Via1 and Via2, and every riser of these nets lands on its track with three Via3 |
 | Capacitors | The four compensation capacitors sit beside their amplifiers and the two common-mode capacitors beside the loads, all between the supply straps. Cint, 70 um square, sits above every row |
 | Loop ports | Each loop's two ports, such as CGP and CGP_LOOP, are separate nets on neighbouring trunks, labelled 1.4 um apart at one height. `dawva_core` joins them by an ideal tie, so all of each loop's wire but those 1.4 um is in the extraction. The replica loop opens at its follower's output, before VDSREF reaches the four auxiliary amplifiers |
-| Area | 0.263 mm², 264 by 996 um |
+| Area | 0.265 mm², 264 by 1003 um |
 
 ![dawva_amp layout](doc/figures/dawva_amp_layout.png)
 
-The picture is made by `layout/render.py` from the GDS of commit 12fc383,
+The picture is made by `layout/render.py` from the GDS of commit e15270f,
 whose results follow.
 
 `make extract` extracts the GDS with signoff's Magic flow and then merges
@@ -164,7 +168,7 @@ GDS and checks that its labels are the netlist's ports.
 ## Results
 
 Every figure in the first table comes from one run of `.ci/run` on a clean
-clone of commit 12fc383, with an empty HOME, which ended SIGNOFF PASS for
+clone of commit e15270f, with an empty HOME, which ended SIGNOFF PASS for
 both configurations. In every row `dawva_amp` is the extracted layout
 (capacitance only, with its parallel fingers merged), while the bias block,
 the load string and the sequencer's kit cells are schematic. signoff's own
@@ -180,26 +184,28 @@ own.
 | function_typical | within 0.5 dB | -0.09 dB | tt | system |
 | function | within 0.5 dB | -0.09 dB | ff_hot | system |
 | gain_error | within 0.5 dB | -0.09 dB | ff_hot, code 0 | ac |
-| gain_error_mismatch | within 0.8 dB | -0.30 dB | ss_cold, sample 29 | ac, 30 samples |
+| gain_error_mismatch | within 0.8 dB | -0.28 dB | ss_cold, sample 29 | ac, 30 samples |
 | bandwidth | at least 5 MHz | 5.34 MHz | ss_cold, code 3 | ac |
 | thd | at most -46 dB | -54.7 dB | ff_hot | thd |
 | pm_aux | at least 55 deg | 61.8 deg | ff_hot, code 0, main loop N | loop_aux |
 | pm_replica | at least 55 deg | 79.8 deg | ss_cold, code 3 | loop_replica |
 | pm_cmfb | at least 55 deg | 64.9 deg | ss_cold, code 2 | loop_cmfb |
 | wakeup | at most 5 us | 3.04 us | ss_cold | wakeup |
-| startup | at most 5 us | 3.02 us | ss_cold | startup |
-| powerdown_current | at most 1 uA | 0.62 uA | ff_hot | powerdown |
+| startup | at most 5 us | 3.04 us | ss_cold | startup |
+| powerdown_current | at most 1 uA | 0.60 uA | ff_hot | powerdown |
 | active_power | at most 1.4 mW | 1.18 mW | tt | thd |
-| noise_stretch | at most 20 nV/rtHz | 76.8 nV/rtHz, missed | ss_cold | noise |
+| noise_stretch | at most 20 nV/rtHz | 76.9 nV/rtHz, missed | ss_cold | noise |
 | model_agreement | within 0.25 dB | -0.028 dB | ff_hot | model |
 | logic_checks, logic_failures, logic_reset | at least 3 checks, no failure, no unknown output | 100 checks, 0, 0 | | logic |
 | flow_violations, flow_setup, flow_hold | no violation, no negative slack | 0, 8.63 ns, 0.103 ns | slow and fast Liberty | flow |
-| output_common_mode | within 20 mV of VOCM | -5.5 mV | ff_hot, code 3 | ac |
-| output_common_mode_mismatch | within 30 mV of VOCM | +20.2 mV | ss_cold, sample 1 | ac, 30 samples |
-| thd_mismatch | at most -46 dB | -61.7 dB | ss_cold, sample 9 | thd, 30 samples |
-| thd_swing, thd_swing_mismatch | 0.6 Vpp within 1% | 0.599 Vpp | every corner and sample | thd |
-| pm_aux_crossing | at least 55 deg | 65.5 deg | ff, 0 C, 1.08 V, code 0, sample 29, main loop P | loop_aux, 30 samples |
+| output_common_mode | within 20 mV of VOCM | -5.4 mV | ff_hot, code 3 | ac |
+| output_common_mode_mismatch | within 30 mV of VOCM | +28.9 mV | ss_cold, sample 1 | ac, 30 samples |
+| thd_mismatch | at most -46 dB | -61.2 dB | ss_cold, sample 1 | thd, 30 samples |
+| thd_every_code | at most -46 dB | -47.1 dB | ss_cold, code 0 | thd, codes 0 to 3 |
+| thd_swing, thd_swing_mismatch | 0.6 Vpp within 1% | 0.598 Vpp at least | every corner, code and sample | thd |
+| pm_aux_crossing | at least 55 deg | 65.5 deg | ff, 0 C, 1.08 V, code 0, sample 20, main loop N | loop_aux, 30 samples |
 | model_agreement_band_edge | within 0.5 dB | -0.143 dB | ff_hot | model |
+| powerdown_pin_current | at most 1 uA | 0.71 uA | ff_hot, worst of three reference supplies | powerdown |
 
 The faults check caught all four planted faults of this configuration: the
 4 dB switch on the 8 dB taps and the copied 12 dB segment (both by
@@ -209,22 +215,29 @@ fault, a missing via at replica A's gate, belongs to
 `signoff/dawva_amp.toml`, which checks the drawn core with DRC, LVS, the
 rule bench and the bandwidth on the extracted cell.
 
-That run took 29.7 minutes on 8 cores and 186 CPU minutes (user plus
-system time from /usr/bin/time), 1622 s of it in the specification step of
-`signoff/dawva.toml`. The clean-clone run of commit b949480, with the same
-circuits and benches, took 28.6 minutes and 171 CPU minutes. Both miss the
-budget of 25 minutes and 120 CPU minutes. The nine runs of the system,
-wakeup and startup testbenches, which carry the sequencer at transistor
-level, take 11 to 20 minutes each and about 125 CPU minutes together. The
-design notes give the analysis, and `signoff/pending` holds the item.
+That run took 29.7 minutes on 8 cores and 185 CPU minutes (user plus
+system time from /usr/bin/time). The clean-clone runs of commits b949480 and
+12fc383, before the power-down switches and the rows thd_every_code and
+powerdown_pin_current, took 28.6 and 29.7 minutes and 171 and 186 CPU
+minutes. All miss the budget of 25 minutes and 120 CPU minutes. The nine
+runs of the system, wakeup and startup testbenches, which carry the
+sequencer at transistor level, take 11 to 20 minutes each and about 125 CPU
+minutes together. The design notes give the analysis, and `signoff/pending`
+holds the item.
+
+In power-down the macro draws 0.71 uA from all its pins together at
+ff_hot, 0.60 uA of it into VDD, with the reference's supply at VDD or
+30 mV either side. THD at 0.6 Vpp is worst at code 0, -47.1 dB at
+ss_cold.
 
 Over the 30 mismatch samples at ss_cold the 12 dB gain error spreads from
--0.30 to +0.20 dB. Every code lies within 0.1 dB of its nominal gain at
+-0.28 to +0.21 dB. Every code lies within 0.1 dB of its nominal gain at
 the three corners. In the crossing row, replica aux loop B reads at least
-67.8 degrees in every sample.
+67.7 degrees in every sample.
 
 The output common mode lies within 6 mV of VOCM at every code and corner,
-and the thd bench sizes its tone so that the output is 0.6 Vpp in every
+but its worst mismatch sample, +28.9 mV, now lies close to the 30 mV of its
+row (see the design notes). The thd bench sizes its tone so that the output is 0.6 Vpp in every
 run. The noise figure is a stretch goal and gates nothing. The model lies
 0.008 to 0.028 dB below the transistors at 12 dB and 1 MHz, and 0.012 to
 0.143 dB below at 5 MHz. `signoff/pending` lists every open item with its
@@ -235,15 +248,15 @@ reason.
 Sign-off extracts capacitance only, as the specification asks. `make
 resistance-extraction` runs the ac, thd and wiring benches on the same GDS
 with its wiring resistance extracted, outside CI. The table below comes from
-its run with `J=4` on commit b949480, whose GDS is the one signed off above.
-The run took 6.5 minutes. Its wire resistors are Magic's typical values at
-every corner, and it solves with KLU, which the sign-off does not use.
+its run with `J=2` on commit 65e0ac3, whose GDS is the one signed off above.
+It shared the machine with `make wakeup-mismatch` and took 14 minutes. Its wire resistors are Magic's typical values at every corner, and
+it solves with KLU, which the sign-off does not use.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Gain error, worst of codes 0 to 3 | within 0.5 dB | -0.066 dB, code 0 | -0.047 dB, code 3 | -0.084 dB, code 0 |
-| Output common mode less VOCM, worst of codes 0 to 3 | within 20 mV | -3.1 mV | +3.2 mV | -10.0 mV |
-| THD at 0.6 Vpp and 12 dB | at most -46 dB | -62.4 dB | -63.3 dB | -46.9 dB |
+| Gain error, worst of codes 0 to 3 | within 0.5 dB | -0.066 dB, code 0 | -0.048 dB, code 3 | -0.084 dB, code 0 |
+| Output common mode less VOCM, worst of codes 0 to 3 | within 20 mV | -3.1 mV | +2.7 mV | -9.9 mV |
+| THD at 0.6 Vpp and 12 dB | at most -46 dB | -62.4 dB | -63.4 dB | -46.9 dB |
 | A side's differential source resistance | about 2 ohm | 0.95 ohm | 0.95 ohm | 0.95 ohm |
 | Replica device's own source lead, and its ratio to a side's | 16 times | 16.7 ohm, 17.5 | 16.7 ohm, 17.5 | 16.6 ohm, 17.5 |
 | Units' mean drain less their sense point, main and replica | | 0.06 and 0.25 mV | 0.05 and 0.21 mV | 0.07 and 0.30 mV |
@@ -254,12 +267,10 @@ ff_hot. The design
 notes tell what each change gained.
 
 The datasheet, `doc/datasheet.rst`, gives the electrical characteristics,
-the mismatch results and the main curves from the release run of commit
-4ad3033, on the core as it was drawn before the wiring changes above. It
-has not been regenerated for the redrawn core, so its figures differ from
-the table above. `scripts/datasheet.py` writes its tables and plots with
-`make datasheet`, and the THD curve of the model comes from `make records`
-on commit d00591e.
+the power-down current of each pin, the mismatch results and the main
+curves from the same clean-clone run of commit e15270f. `scripts/datasheet.py`
+writes its tables and plots with `make datasheet`, and the THD curve of the
+model comes from `make records` on the same commit.
 
 ## Setting up
 
@@ -292,7 +303,7 @@ Six studies run outside CI:
 | Target | What it runs | Time |
 |---|---|---|
 | `make mismatch-breakdown` | The 30 seeds of the 12 dB mismatch row on the schematic, with mismatch on in one device group at a time, and each group's mean and sigma | about 2.5 minutes on 8 cores |
-| `make wakeup-mismatch` | The wakeup bench over the 30 mismatch samples at ss_cold | about 47 minutes on 7 cores |
+| `make wakeup-mismatch` | The wakeup bench over the 30 mismatch samples at ss_cold | about 12 minutes a sample on one core |
 | `make records` | The model bench at tt, then the model's long records in Icarus: THD against output amplitude at each code, a long spectrum with noise at 12 dB, and gain changes between frames | under a minute on one core |
 | `make crossings` | Each block's shortest bench (ac, loop_aux, loop_replica, loop_cmfb, thd and powerdown) at seven crossings of the specification's ranges | about 7 minutes on 4 cores |
 | `make resistance-extraction` | The ac, thd and wiring benches of `studies/dawva_resistance.toml` on the GDS with its wiring resistance extracted, at tt, ss_cold and ff_hot, then a summary against the gain, output common-mode and THD rows | about 6.5 minutes on 4 cores |
