@@ -21,7 +21,8 @@ XENP EN ENB VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Switch IREF
 * A transmission gate, L 0.5 to keep its leakage low with the pin up at the
 * reference's supply. Its PMOS well sits on VDD, which the pin can exceed by
-* 30 mV at most. 4 um each keep about 20 mV across it at 10 uA.
+* 30 mV at most. 4 um each, for an estimated 1.4 kohm in series with the
+* pin at 10 uA.
 XSWN IREF EN VBN VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSWP IREF ENB VBN VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

@@ -20,7 +20,7 @@ XRSN INN CMS VSS rppd w=0.5u l=77.6u
 * Open the sense in power-down
 * The gate sits on VDDA, which the header switches off, so that the inputs
 * no longer feed Rref and the drain of XITC on the dead rail. It carries only
-* the imbalance of the I_REF copies, so its few kohm move CMI by under 1 mV.
+* the imbalance of the I_REF copies into CMI.
 XCS CMS VDDA CMI VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=2.4p ps=21.36u pd=11u
 
 * Rref in two halves around the common mode, 20 kohm at tt
